@@ -11,13 +11,17 @@ CELLS := $(notdir $(DESCRIPTIONS:.py=))
 LIBRARY := $(wildcard dendrite/*.py dendrite/templates/*.j2)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+BUILT := $(GDS) $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef)
 VIEWS := $(CELLS:%=views/spice/%.spice) $(CELLS:%=views/lef/%.lef)
 
-.PHONY: all check test signoff pending clean
+.PHONY: all views check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(GDS) $(VIEWS)
+all: $(BUILT)
+
+# committed copies; signoff's rebuilt check compares them with build/
+views: $(VIEWS)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -10,6 +10,8 @@ from typing import ClassVar
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GRID_UM = 0.005
+# the kit's Magic generator rounds transistor W and L to 10 nm, which LVS then sees
+DEVICE_GRID_UM = 0.01
 MIN_W_UM = 0.15
 MIN_L_UM = 0.13
 
@@ -23,8 +25,8 @@ class DescriptionError(ValueError):
         super().__init__(f"{source}: {field_name}: {message}")
 
 
-def on_grid(value: float) -> bool:
-    steps = value / GRID_UM
+def on_grid(value: float, grid: float = GRID_UM) -> bool:
+    steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
 
@@ -62,6 +64,13 @@ class Mos:
         if not on_grid(self.finger_w):
             raise DescriptionError(source, f"{where}.w",
                                    f"{self.w} um over {self.fingers} fingers is off the {GRID_UM} um grid")
+        if not on_grid(self.l, DEVICE_GRID_UM):
+            raise DescriptionError(source, f"{where}.l",
+                                   f"{self.l} um is off the {DEVICE_GRID_UM} um grid of the kit's device generator")
+        if not on_grid(self.finger_w, DEVICE_GRID_UM):
+            raise DescriptionError(source, f"{where}.w",
+                                   f"{self.finger_w} um a finger is off the {DEVICE_GRID_UM} um grid of the kit's "
+                                   "device generator")
 
 
 @dataclass
@@ -102,6 +111,9 @@ class Cell:
         unknown = [port for port in ports if port not in self.required_ports]
         if unknown:
             raise DescriptionError(self.source, "ports", f"unknown port {', '.join(unknown)}")
+        if tuple(ports) != tuple(self.required_ports):
+            raise DescriptionError(self.source, "ports",
+                                   f"order {' '.join(ports)} differs from the documented {' '.join(self.required_ports)}")
         for where, mos in self.devices().items():
             if not isinstance(mos, Mos):
                 raise DescriptionError(self.source, where, f"{mos!r} is not a Mos")

@@ -105,7 +105,7 @@ def parse_mag(text: str) -> DeviceShape:
         raise ValueError("not a Magic layout")
     scale = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
     numerator, denominator = (int(scale.group(1)), int(scale.group(2))) if scale else (1, 1)
-    if (2 * numerator) % denominator:
+    if numerator < 1 or denominator < 1 or (2 * numerator) % denominator:
         raise ValueError(f"magscale {numerator} {denominator} is not a whole number of 5 nm")
     factor = 2 * numerator // denominator
     layer = None
@@ -115,10 +115,19 @@ def parse_mag(text: str) -> DeviceShape:
             layer = heading.group(1)
             continue
         words = line.split()
-        if words[:1] == ["rect"] and layer not in (None, "labels", "properties"):
-            shape.rects.setdefault(layer, []).append(tuple(factor * int(w) for w in words[1:5]))
-        elif words[:1] == ["rlabel"] and len(words) >= 8:
-            shape.labels[words[-1]] = (words[1], factor * int(words[2]), factor * int(words[3]))
+        try:
+            if words[:1] == ["rect"] and layer not in (None, "labels", "properties"):
+                if len(words) != 5:
+                    raise ValueError
+                shape.rects.setdefault(layer, []).append(tuple(factor * int(w) for w in words[1:5]))
+            elif words[:1] == ["rlabel"]:
+                if len(words) < 8:
+                    raise ValueError
+                shape.labels[words[-1]] = (words[1], factor * int(words[2]), factor * int(words[3]))
+        except ValueError:
+            raise ValueError(f"unreadable line in generated device: {line!r}") from None
+    if layer != "end":
+        raise ValueError("generated device is cut short (no << end >>)")
     if not shape.rects:
         raise ValueError("generated device has no shapes")
     return shape

@@ -3,5 +3,5 @@ from dendrite import Inverter, Mos
 cell = Inverter(
     "inverter_neuron",
     nmos=Mos("sg13_lv_nmos", w=0.30, l=0.13),
-    pmos=Mos("sg13_lv_pmos", w=0.40, l=0.13),
+    pmos=Mos("sg13_lv_pmos", w=0.43, l=0.13),
 )

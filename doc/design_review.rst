@@ -1,0 +1,151 @@
+=============
+Design review
+=============
+
+The architecture of dendrite-cells was reviewed once before any design work, and the plan was changed for each of the ten findings of the design review of the plan. We keep one row per finding here, with the bench or test that must cover it. Nothing of adc3 or sram8x8 is built yet, so every covering bench is still a row of ``signoff/pending``, and the table names that row so the two can be closed together. Figures quoted in a failing case come from the stand-in runs of the design review of the plan, not from our own benches.
+
+Findings of the first review
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The 1-to-2 and 5-to-6 steps are each made by two circuits (an inverter and Neuron.1), which move apart in opposite directions at sf_cold and fs_hot and leave wrong codes between them.
+     - high
+     - Each step has one owner. V1/4, V1/2 and V3/4 are regenerated to logic levels and drive the Neuron arrays, and the encoder (A1 = N1·¬S, A0 = N0 + ¬S·¬N1) puts the step at the later decision.
+     - Ramp bench at the five corners and at the crossings. Not built yet: ``unbuilt:adc3:bench/ramp``, ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:run/corner_crossings``.
+   * - 2
+     - Mismatch moves the two owners of t2, t4 and t6 apart by more than a ramp step on most dies, and the corner rows cannot see it.
+     - high
+     - The single owner of finding 1, plus two binding mismatch rows that hold every sample to no missing code and no reversal.
+     - 40 samples in CI and 500 in ``make mc``. Not built yet: ``adc3:spec:missing_codes_mismatch``, ``adc3:spec:code_reversals_mismatch`` and ``unbuilt:adc3:run/monte_carlo_500``.
+   * - 3
+     - A2, Neuron.1 and Neuron.0 all read the analog V1/2 at their own switching points, so t4 shows three different codes near VDD/2.
+     - medium
+     - A2 is taken from the first regeneration inverter of V1/2, and both Neuron arrays take V1/2b, so all three change on one edge.
+     - ``bubble_mv`` at t4 from the ramp bench. Not built yet: ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:bench/ramp``.
+   * - 4
+     - The release steps of the pmos and nmos reset switches move the two owners of t2 apart, and the gap is centred on a ramp step, which then reads code 0 between 1 and 2.
+     - high
+     - The hand model includes the release step, and the encoder removes the wrong code for either sign of the gap.
+     - The analysis test against a floating-gate simulation, and the ramp bench with the encoder. Not built yet: ``unbuilt:adc3:analysis/switching_point`` and ``unbuilt:adc3:cell/encoder``.
+   * - 5
+     - A square-law fit at W = 1 um misplaces the switching point of a 0.15/0.45 um inverter by about 35 mV.
+     - medium
+     - Vt and K' are fitted at each device's own W and L, around VDS = VM.
+     - Switching-point test, every sized inverter within ±5 mV of its DC sweep. The square-law part is in place: ``tests/test_analysis.py`` fits each device at its own W and L and holds the estimate of each of the three primitive inverters within ±5 mV of a DC sweep of its netlist. The floating-gate part is not built yet: ``unbuilt:adc3:analysis/switching_point``.
+   * - 6
+     - The inverter 1/4 fault pushes transition_error past 1 LSB only at the two 1.32 V corners.
+     - medium
+     - The fault targets ``spec:missing_codes``, and its patch widens and lengthens the pmos so that VM moves well past 1 LSB.
+     - Faults check. Not built yet: ``unbuilt:adc3:fault/inverter14_pmos_missized`` and ``adc3:spec:missing_codes``.
+   * - 7
+     - Every 6T cell without an initial condition resolves to the same state, so a pattern written once never flips a cell and a weak write driver passes.
+     - medium
+     - ``.ic`` sets every storage node to the complement of its data, the data alternates (0x55, 0xAA), and a weak-write-driver fault must fail ``pattern_errors``.
+     - Pattern bench and faults check. Not built yet: ``unbuilt:sram8x8:bench/pattern`` and ``unbuilt:sram8x8:fault/write_driver_weak``. Case 1 of the second review changes the data.
+   * - 8
+     - The kit's LU.b deck passes a long N+ strip that touches the sized tie region and points at 22.5°, and our M1.e lacked its run condition.
+     - medium
+     - Our checks follow the rules as written, and the two known differences with the deck stay in ``tests/cases`` as expected differences.
+     - Rule-check cases. Not built yet: ``unbuilt:primitives:check/latchup_tie_distance`` and ``unbuilt:primitives:check/wide_metal_spacing``.
+   * - 9
+     - The release rule could never be met, because next-release rows sit in pending and ``out_of_reach`` belongs to the locked row.
+     - medium
+     - A release is cut only when pending is empty. After three recorded attempts at a row, the lead adds ``out_of_reach`` to its locked row.
+     - A matter of the release rule, with no test and no pending row.
+   * - 10
+     - Minimum Neuron inverters miss 3σ ≤ 0.5 LSB at t1, t3, t5 and t7.
+     - low
+     - Neuron inverters at about twice minimum area (nmos 0.30/0.13 um).
+     - The stretch rows mismatch_t1 to t7, over 40 samples in CI and 500 in ``make mc``. Not built yet: ``unbuilt:adc3:cell/neurons`` and ``unbuilt:adc3:run/monte_carlo_500``. The drawn inverter_neuron has nmos 0.30/0.13 um and pmos 0.43/0.13 um, and inverter_comparator stays near minimum (nmos 0.15/0.13 um, pmos 0.44/0.13 um).
+
+Figures noted but not counted as faults
+---------------------------------------
+
+The design review of the plan also noted four figures that it did not count as faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Where it is checked
+   * - Transmission-gate on-resistance is about 27 kΩ for a minimum device at tt and about 150 kΩ for a 1 um one at the ss, −40 °C, 1.08 V crossing, not a few kΩ.
+     - The input samplers must still settle within the 250 ns evaluation, which the 2 MS/s bench checks at ss_hot (``unbuilt:adc3:bench/speed``, ``unbuilt:adc3:cell/refresh``). The drawn transmission_gate_sampler (nmos and pmos 1.5/0.13 um) is measured by the on-resistance bench of the primitives configuration, at each corner and at both ends of the temperature range. The signoff run of ``signoff/primitives.toml`` made for the first primitives gave a largest on-resistance of 105 kΩ at ss, −40 °C and 1.08 V on the extracted netlist, against a settling budget of 186 kΩ.
+   * - Floating-gate droop from reset-switch leakage at 125 °C.
+     - The drift bench (``unbuilt:adc3:bench/drift``). Our own stand-in at fs_hot is given under case 2 below.
+   * - A 256-conversion ramp takes about 20 s of one core.
+     - The CI budget, once the ramp bench exists (``unbuilt:adc3:bench/ramp``).
+   * - Crowbar and parked current.
+     - ``adc3:spec:active_current`` and ``adc3:spec:parked_current``, from the ramp and park benches (``unbuilt:adc3:bench/park``).
+
+Cases of the second review
+==========================
+
+A second review read the plan and the specification for failing cases and ran no simulation. All four of its cases hold for the plan, and all four concern parts that are not built yet. The rule in each row is what the part must meet when it is built, and the row in ``signoff/pending`` stays until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 30 30 15
+
+   * - No.
+     - Case
+     - Why it holds
+     - Rule
+     - Status
+   * - 1
+     - The sram8x8 pattern passes with a decoder that ignores address bits 1 and 2.
+     - The data repeats every two words, so every even word expects 0x55 and every odd word 0xAA. A decoder that only ever selects rows 0 and 1 stores and returns exactly the expected bytes, and LVS passes because layout and netlist come from one description. A decoder that selects several even rows at once passes too.
+     - The pattern bench writes eight distinct bytes before the first read, in word order 55, AA, 66, 99, 5A, A5, 3C, C3 (hex). Each pair of neighbouring words stays complementary, so every column still writes both values. The complementary ``.ic`` stays.
+     - Holds, not built. ``unbuilt:sram8x8:bench/pattern``
+   * - 2
+     - There is no maximum CLK-high time, and slow sampling gives wrong codes when hot.
+     - The port table gives only 2 MHz at 50% duty, so a node sampling at 5 kS/s may hold CLK high for 100 us. The plan itself expects hundreds of mV of drift over 100 us at fs_hot. Every accuracy bench evaluates for 250 ns, and the drift row only prints a figure, so nothing bounds or checks a longer evaluation.
+     - The port table and the datasheet state a maximum CLK-high time. The transitions are checked at that high time at fs_hot against the 1 LSB limit of ``transition_error``.
+     - Holds, not built. ``unbuilt:adc3:bench/drift`` and ``unbuilt:adc3:view/datasheet``
+   * - 3
+     - V1/4b is read by the encoder and by Neuron.0 at two different thresholds, which leaves a narrow band of wrong codes inside t2 (and likewise t6 with V3/4b and t4 with V1/2b).
+     - V1/4b falls steeply but not as a step. While it sits between the encoder's threshold and the one Neuron.0 sees through its array, S and N0 disagree and the output reads 0 (or 3, with VM low) between 1 and 2. The second review puts the band near 0.4 mV at VIN for a gain of 10 an inverter, far below the 4.7 mV ramp step, so most ramp runs step over it.
+     - Two more inverters in each regeneration chain, so that the arrays, S and A2 are driven from logic levels. A fine sweep of t2, t4 and t6 at the corners must show the band to be below one ramp step.
+     - Holds, not built. ``unbuilt:adc3:cell/encoder``
+   * - 4
+     - The code is lost just after the falling edge of CLK, the edge at which the user captures it.
+     - The falling edge also starts the refresh, which forces V1/2 = V3/4 = 0 and N1 = N0 = 0, so the outputs read 5 for any input. No hold time is given and nothing stores the code. A Neuron gate just past its switching point flips within a few gate delays of its reset, while a bench that reads just before the edge passes.
+     - An output latch, transparent while CLK is high, closes before the gate reset starts. The datasheet gives setup and hold around the falling edge, and the benches read the code while CLK is low.
+     - Holds, not built. ``unbuilt:adc3:cell/top`` and ``unbuilt:adc3:bench/ramp``
+
+Stand-in run for case 2
+-----------------------
+
+We ran the shortest schematic circuit that would show case 2. It is a 3-unit comparator gate (three cap_cmim units of 5.8 um × 5.8 um to a fixed node, and a minimum inverter of nmos 0.15/0.13 um and pmos 0.45/0.13 um with its output free), held only by an off pmos reset switch (0.15/0.13 um, gate and source at VDD). The corner is fs at 1.32 V and 125 °C with MIM cap_bcs. The switch is off from the start, and a 100 us transient with a 50 ns maximum step follows the gate. Besides the gate parked at VDD, the same run starts a second copy at the inverter's switching point (0.624 V, from a DC sweep in the same deck), which is where a comparator sits when VIN is on its threshold.
+
+The threshold shift at VIN is the gate shift times (3C + Cp)/(2C). The run prints C = 46.4 fF a unit at cap_bcs and 125 °C, and we assume Cp = 2.5 fF (the plan's budget for a floating gate), which gives a factor of 1.527.
+
+.. list-table:: Deck ``benches/study/fg_drift_fs_hot.sp``, ngspice-45, one batch run
+   :header-rows: 1
+
+   * - Gate starts at
+     - Gate shift at 250 ns
+     - at 10 us
+     - at 100 us
+     - Threshold shift at VIN after 100 us
+   * - VDD (1.32 V)
+     - −0.014 mV
+     - −0.55 mV
+     - −4.3 mV
+     - 6.6 mV (0.044 LSB)
+   * - VM (0.624 V)
+     - +0.092 mV
+     - +3.7 mV
+     - +36.3 mV
+     - 55.4 mV (0.37 LSB)
+
+This stand-in does not show a large drift. The 200 mV that the case assumes is not reached in 100 us from either start, and at 100 us the worst threshold shift is 0.37 LSB, so a 5 kHz clock would not give a wrong code here. The gate at VM moves almost linearly between 10 and 100 us, and at that rate it would take about 270 us to move a full LSB at VIN (an extrapolation, not a run). The circuit has no layout parasitics, and the kit's cap_cmim has no leakage term. Case 2 therefore holds only as far as these figures show. The plan still bounds no CLK-high time and no bench checks one, so the rule and the pending rows stay.

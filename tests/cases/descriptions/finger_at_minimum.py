@@ -1,0 +1,7 @@
+from dendrite import Inverter, Mos
+
+cell = Inverter(
+    "finger_at_minimum",
+    nmos=Mos("sg13_lv_nmos", w=0.30, l=0.13, fingers=2),
+    pmos=Mos("sg13_lv_pmos", w=0.90, l=0.13, fingers=2),
+)

@@ -1,0 +1,7 @@
+from dendrite import Inverter, Mos
+
+cell = Inverter(
+    "width_off_grid",
+    nmos=Mos("sg13_lv_nmos", w=0.152, l=0.13),
+    pmos=Mos("sg13_lv_pmos", w=0.45, l=0.13),
+)

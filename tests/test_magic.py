@@ -1,0 +1,143 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from dendrite import Mos, load, magic
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MAG = CASES / "mag"
+NAMES = sorted(path.stem for path in (ROOT / "cells" / "primitives").glob("*.py"))
+EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
+
+DOCUMENTED_PORTS = {
+    "inverter": ["A", "Y", "VDD", "VSS"],
+    "transmission_gate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+}
+
+GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "magscale_not_whole"]
+
+# two_fingers.mag in 5 nm units
+TWO_FINGER_BARS = [(-114, -16, -66, 16), (-24, -16, 24, 16), (66, -16, 114, 16)]
+
+
+def parse(name: str) -> magic.DeviceShape:
+    return magic.parse_mag((MAG / f"{name}.mag").read_text())
+
+
+def units(words: list[str]) -> tuple[int, ...]:
+    return tuple(round(float(word.removesuffix("um")) / magic.UNIT_UM) for word in words)
+
+
+def read_script(text: str):
+    """Painted rects by layer, and each label as (port, layer, rect, port number or None)."""
+    painted: dict[str, list[tuple[int, ...]]] = {}
+    labels = []
+    box = None
+    for line in text.splitlines():
+        painting = re.fullmatch(r"box (\S+) (\S+) (\S+) (\S+); paint (\S+)", line)
+        if painting:
+            painted.setdefault(painting.group(5), []).append(units(painting.groups()[:4]))
+            continue
+        words = line.split()
+        if words[:1] == ["box"] and len(words) == 5:
+            box = units(words[1:])
+        elif words[:1] == ["label"]:
+            labels.append([words[1], words[-1], box, None])
+        elif words[:2] == ["port", "make"]:
+            assert labels and labels[-1][3] is None, "port make without its own label"
+            labels[-1][3] = int(words[2])
+    return painted, labels
+
+
+def inside(inner, outer) -> bool:
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+# parse_mag
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_mag_is_refused(name):
+    with pytest.raises(ValueError):
+        parse(name)
+
+
+def test_mag_without_shapes_is_refused():
+    with pytest.raises(ValueError, match="no shapes"):
+        parse("no_shapes")
+
+
+def test_magscale_gives_the_same_shapes():
+    plain, scaled = parse("two_fingers"), parse("two_fingers_magscale")
+    assert plain.rects == scaled.rects
+    assert plain.labels == scaled.labels
+
+    # 0.13 um gates, 0.40 um fingers
+    assert [(gate[2] - gate[0], gate[3] - gate[1]) for gate in plain.gates()] == [(26, 80), (26, 80)]
+    assert plain.labels["D0"] == ("ndiffc", -90, 0)
+
+
+def test_bars_of_two_fingers():
+    assert parse("two_fingers").bars() == TWO_FINGER_BARS
+
+
+def test_bars_of_generated_two_finger_device(tmp_path, magic_ready):
+    mos = Mos("sg13_lv_nmos", w=1.0, l=0.13, fingers=2)
+    shape = magic.device_shapes([mos], tmp_path)[magic.device_key(mos)]
+    bars, gates = shape.bars(), shape.gates()
+    assert len(bars) == 3 and len(gates) == 2
+    for bar, contact in zip(bars, sorted(shape.rects["ndiffc"])):
+        assert inside(contact, bar)
+    for left, gate, right in zip(bars, gates, bars[1:]):
+        assert left[2] <= gate[0] and gate[2] <= right[0]
+    assert [(gate[2] - gate[0], gate[3] - gate[1]) for gate in gates] == [(26, 100), (26, 100)]
+
+
+# scripts
+
+@pytest.mark.parametrize("name", NAMES)
+def test_script_makes_every_port(name, primitive_shapes):
+    cells, shapes = primitive_shapes
+    cell = cells[name]
+    painted, labels = read_script(magic.script(cell, shapes, f"{name}.gds", f"{name}.lef"))
+    ports = DOCUMENTED_PORTS[cell.family]
+
+    assert sorted(port for port, *_ in labels) == sorted(ports)
+    for port, layer, rect, number in labels:
+        assert number == ports.index(port) + 1, port
+        assert layer in ("metal1", "metal2"), port
+        assert any(inside(rect, shape) for shape in painted.get(layer, [])), f"{port} is not on painted {layer}"
+
+
+@pytest.mark.parametrize("path", EXAMPLES, ids=lambda path: path.stem)
+def test_script_writes_gds_and_lef_pins(path, tmp_path, magic_ready):
+    cell = load(path)
+    shapes = magic.device_shapes(list(cell.devices().values()), tmp_path / "devices")
+    script = tmp_path / f"{cell.name}.tcl"
+    script.write_text(magic.script(cell, shapes, f"{cell.name}.gds", f"{cell.name}.lef"))
+    magic.run_magic(script, tmp_path)
+
+    assert (tmp_path / f"{cell.name}.gds").stat().st_size > 0
+    lef = (tmp_path / f"{cell.name}.lef").read_text()
+    assert re.findall(r"^\s*PIN (\S+)", lef, re.M) == DOCUMENTED_PORTS[cell.family]
+
+
+# run_magic
+
+def test_run_magic_without_script_raises(tmp_path, magic_ready):
+    with pytest.raises(RuntimeError):
+        magic.run_magic(tmp_path / "absent.tcl", tmp_path)
+
+
+def test_run_magic_stopped_before_last_line_raises(tmp_path, magic_ready):
+    script = tmp_path / "stops.tcl"
+    script.write_text(f'error "stopped here"\nputs "{magic.DONE}"\nquit -noprompt\n')
+    with pytest.raises(RuntimeError):
+        magic.run_magic(script, tmp_path)
+
+
+def test_run_magic_with_last_line_passes(tmp_path, magic_ready):
+    script = tmp_path / "done.tcl"
+    script.write_text(f'puts "{magic.DONE}"\nquit -noprompt\n')
+    assert magic.DONE in magic.run_magic(script, tmp_path).stdout

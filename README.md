@@ -1,0 +1,71 @@
+# dendrite-cells
+
+dendrite-cells is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and of the two blocks that our sensor node builds from them. adc3 is the capacitively coupled 3-bit neuron-MOS converter ported to CMOS, and sram8x8 is a sample buffer of 8 words by 8 bits in our own 6T bitcell. Both are parked for most of each sampling period, so wake-up and parked current matter as much as accuracy.
+
+Every cell is described once, in Python. The description gives the devices, their sizes and finger counts, and the ports. Jinja2 turns it into a SPICE subcircuit, Python turns it into a Magic Tcl script, and Magic draws the transistors with the kit's device generators, paints our own wiring, ties and labels, and writes the GDS and LEF.
+
+## Setting up and testing
+
+A fresh machine needs two commands, run from the top of the repository:
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv`, installs the Python packages that the library imports (Jinja2, NumPy, the klayout module, pytest), and builds every view of every cell into `build/` |
+| `make check` | runs pytest, then `signoff run` on each configuration, then prints `signoff/pending` |
+
+`.ci/run` does the same on a clean clone and fails when any of it fails. `make views` copies the built SPICE and LEF views into `views/` for a commit, and signoff's rebuilt check compares the committed copies with the ones just built.
+
+The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it. It runs the kit's DRC deck, LVS with Magic and netgen, extraction, the LEF check and our own benches at the corners of the specification, on the extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is unmet or not built yet.
+
+| Configuration | Cells |
+|---|---|
+| `signoff/primitives.toml` | inverter_comparator, inverter_neuron, inverter_buffer, transmission_gate_sampler |
+
+The `*.limits.toml` files and the rows of `signoff/pending` are copies of the locked specification (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `dendrite/` | the library: descriptions, the netlist and Magic writers, the analysis |
+| `dendrite/templates/` | Jinja2 templates of the SPICE subcircuits |
+| `cells/primitives/` | one description per primitive cell |
+| `benches/` | ngspice decks that signoff runs at every corner |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `views/` | generated SPICE and LEF views, each with a first line naming its generator |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest suites, with inputs in `tests/cases/` |
+| `build/` | Tcl, GDS, LEF, netlists and signoff runs (not committed) |
+
+## The primitives
+
+| Cell | Ports | Purpose |
+|---|---|---|
+| inverter_comparator | A Y VDD VSS | near-minimum comparator inverter of the threshold inverters |
+| inverter_neuron | A Y VDD VSS | Neuron inverter at about twice minimum area |
+| inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load |
+| transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
+
+Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
+
+## Adding a cell
+
+1. Write `cells/primitives/NAME.py`, which defines `cell`, for example:
+
+   ```python
+   from dendrite import Inverter, Mos
+
+   cell = Inverter(
+       "inverter_example",
+       nmos=Mos("sg13_lv_nmos", w=0.30, l=0.13),
+       pmos=Mos("sg13_lv_pmos", w=0.60, l=0.13),
+   )
+   ```
+
+   The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing or repeated port, a kit other than ihp-sg13g2, or a name that another cell already has.
+2. Add the cell to `[library] cells` in its signoff configuration, with benches and rows for what it must meet.
+3. Run `make`, `make views` and `make check`, and commit the description with its views.
