@@ -27,6 +27,25 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 The `*.limits.toml` files and the rows of `signoff/pending` are copies of the locked specification (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
 
+## Benches and rows of the primitives
+
+| Bench | Figures | Row |
+|---|---|---|
+| `benches/inverter_dc.sp` | switching point, its distance from VDD/2, peak gain of each inverter | within ±60 mV of VDD/2 and a gain of at least 6, at every corner |
+| `benches/transmission_gate_ron.sp` | largest on-resistance of the sampler over 0 to VDD | at most 186 kΩ at every corner, each also at −40 °C and 125 °C |
+| `benches/inverter_buffer_edges.sp` | 10–90% rise and fall of the buffer into 50 fF | at most 2 ns at ss_hot |
+
+The sizes come from `dendrite/analysis.py`, which fits Vt and K' of each device at its own W and L around the switching point (`python -m dendrite.analysis fit` writes `dendrite/squarelaw_tt.csv`) and solves the square-law switching point for the pmos width (`python -m dendrite.analysis size`).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make`, and expects to fail one check.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| comparator_pmos_missized | the comparator pmos widened from 0.44 to 2.00 um | spec:comparator_switching_point |
+| strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -66,6 +85,6 @@ Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate
    )
    ```
 
-   The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing or repeated port, a kit other than ihp-sg13g2, or a name that another cell already has.
+   The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing, repeated or reordered port, a kit other than ihp-sg13g2, or a name that another cell already has. Note that the kit's Magic generator rounds W and L to 10 nm, so a finger width or length off the 10 nm grid is refused too, because LVS would see the rounded size.
 2. Add the cell to `[library] cells` in its signoff configuration, with benches and rows for what it must meet.
 3. Run `make`, `make views` and `make check`, and commit the description with its views.
