@@ -72,7 +72,9 @@ class SquareLaw:
 # ngspice runs
 
 def kit_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    if not os.environ.get("PDK_ROOT"):
+        raise AnalysisError("PDK_ROOT is not set, so the kit's models can't be found")
+    return Path(os.environ["PDK_ROOT"]) / KIT
 
 
 def deck(title: str, corner: Corner, body: list[str], control: list[str]) -> str:

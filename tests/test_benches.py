@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "spice"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 INVERTERS = {"comparator": "inverter_comparator", "neuron": "inverter_neuron", "buffer": "inverter_buffer"}

@@ -1,6 +1,6 @@
 Floating-gate drift of a 3-unit comparator with CLK held high, fs_hot
 * Run from this folder with the kit's .spiceinit copied beside the deck:
-*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b fg_drift_fs_hot.sp
+*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b fg_drift_fs_hot.sp
 
 .lib cornerMOSlv.lib mos_fs
 .lib cornerCAP.lib cap_bcs
