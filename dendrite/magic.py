@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
@@ -18,7 +19,7 @@ CONT = 32            # Cnt.a
 CONT_ACTIV = 14      # Cnt.c, Cnt.d
 M1_WIDTH = 32        # M1.a
 M1_SPACE = 36        # M1.b
-VIA1 = 38            # V1.a
+VIA1 = 40            # V1.a cut of 0.19 um, which Magic cuts from a 0.20 um via1 square
 M1_VIA1_END = 10     # M1.c1
 M2_VIA1_END = 10     # M2.c1
 M2_WIDTH = 40        # M2.a
@@ -54,7 +55,9 @@ def gencell_args(mos: Mos) -> str:
 
 
 def device_key(mos: Mos) -> str:
-    return f"{mos.device}_w{mos.finger_w:g}_l{mos.l:g}_nf{mos.fingers}".replace(".", "p")
+    # the arguments' hash keeps a cached device from outliving a change of generator options
+    options = hashlib.sha1(gencell_args(mos).encode()).hexdigest()[:8]
+    return f"{mos.device}_w{mos.finger_w:g}_l{mos.l:g}_nf{mos.fingers}_{options}".replace(".", "p")
 
 
 @dataclass

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from dendrite import Mos, load, magic
@@ -141,3 +142,31 @@ def test_run_magic_with_last_line_passes(tmp_path, magic_ready):
     script = tmp_path / "done.tcl"
     script.write_text(f'puts "{magic.DONE}"\nquit -noprompt\n')
     assert magic.DONE in magic.run_magic(script, tmp_path).stdout
+
+
+# Metal2 joins of several straps
+
+JOINED = {"inverter_three_fingers": 2, "transmission_gate_two_fingers": 2}
+
+
+@pytest.mark.parametrize("name", sorted(JOINED))
+def test_straps_of_one_net_are_joined_through_via1(name, tmp_path, magic_ready):
+    cell = load(CASES / "descriptions" / f"{name}.py")
+    shapes = magic.device_shapes(list(cell.devices().values()), tmp_path / "devices")
+    script = tmp_path / f"{cell.name}.tcl"
+    script.write_text(magic.script(cell, shapes, f"{cell.name}.gds", f"{cell.name}.lef"))
+    magic.run_magic(script, tmp_path)
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{cell.name}.gds"))
+    top = layout.top_cell()
+    region = {}
+    for layer, datatype in ((19, 0), (10, 0)):
+        index = layout.find_layer(layer, datatype)
+        assert index is not None, f"no {layer}/{datatype} in {cell.name}"
+        region[layer] = db.Region(top.begin_shapes_rec(index)).merged()
+
+    # each Metal2 join lands on one Via1 cut a strap
+    assert region[19].count() == JOINED[name]
+    assert region[10].count() == 1
+    assert region[19].inside(region[10]).count() == JOINED[name]
