@@ -14,6 +14,7 @@ GRID_UM = 0.005
 DEVICE_GRID_UM = 0.01
 MIN_W_UM = 0.15
 MIN_L_UM = 0.13
+TT_VDD = 1.2
 
 
 class DescriptionError(ValueError):
@@ -126,12 +127,21 @@ class Cell:
 class Inverter(Cell):
     nmos: Mos | None = None
     pmos: Mos | None = None
+    # switching point the inverter is sized for, at tt and 1.2 V
+    vm: float = TT_VDD / 2
     port_order: tuple[str, ...] = ("A", "Y", "VDD", "VSS")
     family: ClassVar[str] = "inverter"
     required_ports: ClassVar[tuple[str, ...]] = ("A", "Y", "VDD", "VSS")
 
     def devices(self) -> dict[str, Mos]:
         return {"nmos": self.nmos, "pmos": self.pmos}
+
+    def check(self) -> None:
+        super().check()
+        if not isinstance(self.vm, (int, float)) or isinstance(self.vm, bool):
+            raise DescriptionError(self.source, "vm", f"{self.vm!r} is not a voltage")
+        if not 0 < self.vm < TT_VDD:
+            raise DescriptionError(self.source, "vm", f"{self.vm} V is not between the rails, 0 and {TT_VDD} V")
 
 
 @dataclass

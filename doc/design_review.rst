@@ -35,12 +35,12 @@ Findings of the first review
      - The release steps of the pmos and nmos reset switches move the two owners of t2 apart, and the gap is centred on a ramp step, which then reads code 0 between 1 and 2.
      - high
      - The hand model includes the release step, and the encoder removes the wrong code for either sign of the gap.
-     - The analysis test against a floating-gate simulation, and the ramp bench with the encoder. Not built yet: ``unbuilt:adc3:analysis/switching_point`` and ``unbuilt:adc3:cell/encoder``.
+     - The analysis test against a floating-gate simulation, and the ramp bench with the encoder. The analysis part is in place. The floating-gate model includes the release step that ngspice measures for each stage, and ``tests/test_floating_gate.py`` holds it against a schematic refresh and evaluation of the inverter 1/4 within ±3 mV at the input. The sizing report (Sizing of the adc3 inverters, made by ``python -m dendrite.analysis report``) gives release steps of +0.733 mV for the pmos reset of the inverter stages and −0.966 mV for the nmos reset of Neuron.1, and puts the two circuits of t2 1.64 mV apart at tt. The encoder and the ramp bench are not built yet: ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:bench/ramp``.
    * - 5
      - A square-law fit at W = 1 um misplaces the switching point of a 0.15/0.45 um inverter by about 35 mV.
      - medium
      - Vt and K' are fitted at each device's own W and L, around VDS = VM.
-     - Switching-point test, every sized inverter within ±5 mV of its DC sweep. The square-law part is in place: ``tests/test_analysis.py`` fits each device at its own W and L and holds the estimate of each of the three primitive inverters within ±5 mV of a DC sweep of its netlist. The floating-gate part is not built yet: ``unbuilt:adc3:analysis/switching_point``.
+     - Switching-point test, every sized inverter within ±5 mV of its DC sweep. ``tests/test_analysis.py`` fits each device at its own W and L around its inverter's switching point and holds the estimate of each of the five primitive inverters within ±5 mV of a DC sweep of its netlist.
    * - 6
      - The inverter 1/4 fault pushes transition_error past 1 LSB only at the two 1.32 V corners.
      - medium
@@ -65,7 +65,7 @@ Findings of the first review
      - Minimum Neuron inverters miss 3σ ≤ 0.5 LSB at t1, t3, t5 and t7.
      - low
      - Neuron inverters at about twice minimum area (nmos 0.30/0.13 um).
-     - The stretch rows mismatch_t1 to t7, over 40 samples in CI and 500 in ``make mc``. Not built yet: ``unbuilt:adc3:cell/neurons`` and ``unbuilt:adc3:run/monte_carlo_500``. The drawn inverter_neuron has nmos 0.30/0.13 um and pmos 0.43/0.13 um, and inverter_comparator stays near minimum (nmos 0.15/0.13 um, pmos 0.44/0.13 um).
+     - The stretch rows mismatch_t1 to t7, over 40 samples in CI and 500 in ``make mc``. Not built yet: ``unbuilt:adc3:cell/neurons`` and ``unbuilt:adc3:run/monte_carlo_500``. The drawn Neuron inverters have nmos 0.30/0.13 um, with pmos 0.37/0.13 um (inverter_neuron1) and 0.40/0.13 um (inverter_neuron0), and inverter_comparator stays near minimum (nmos 0.15/0.13 um, pmos 0.50/0.13 um).
 
 Figures noted but not counted as faults
 ---------------------------------------

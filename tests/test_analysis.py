@@ -11,7 +11,7 @@ from dendrite.description import GRID_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "analysis"
-INVERTERS = ["inverter_comparator", "inverter_neuron", "inverter_buffer"]
+INVERTERS = ["inverter_comparator", "inverter_half", "inverter_neuron1", "inverter_neuron0", "inverter_buffer"]
 
 # Estimate against DC sweep at tt. Doubling Kn moves the estimate by about -34 mV and swapping Kn and Kp
 # by +20 to +25 mV, so either planted error fails by a wide margin.
@@ -122,11 +122,11 @@ def test_crossing_interpolates_and_refuses_none():
 def test_switching_point_against_dc_sweep(name):
     cell = load(ROOT / "cells" / "primitives" / f"{name}.py")
     table = read_table()
-    nmos, pmos = table.law(cell.nmos), table.law(cell.pmos)
+    nmos, pmos = table.law(cell.nmos, cell.vm), table.law(cell.pmos, cell.vm)
     estimate = switching_point(1.2, nmos, pmos)
     swept = simulated_switching_point(ROOT / "build" / "spice" / f"{name}.spice", name)
     assert abs(estimate - swept) <= TOLERANCE_V, f"estimate {estimate:.4f} V, DC sweep {swept:.4f} V"
-    assert abs(swept - 0.6) <= TOLERANCE_V
+    assert abs(swept - cell.vm) <= TOLERANCE_V
 
     doubled = SquareLaw(nmos.device, nmos.w, nmos.l, nmos.vt, 2 * nmos.kprime, nmos.fingers)
     swapped = (law(nmos.device, 1.0, 1.0, nmos.vt, pmos.k), law(pmos.device, 1.0, 1.0, pmos.vt, nmos.k))
@@ -203,7 +203,7 @@ def test_bad_table_raises(case):
 def test_size_missing_from_table_raises():
     cell = load(ROOT / "cells" / "primitives" / "inverter_comparator.py")
     with pytest.raises(TableError):
-        read_table(CASES / "good.csv").law(cell.pmos)
+        read_table(CASES / "good.csv").law(cell.pmos, cell.vm)
 
 
 def test_table_covers_every_inverter():

@@ -9,15 +9,26 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dendrite import load
+from dendrite.description import TT_VDD
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "spice"
+DESCRIPTIONS = ROOT / "cells" / "primitives"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
-INVERTERS = {"comparator": "inverter_comparator", "neuron": "inverter_neuron", "buffer": "inverter_buffer"}
+INVERTERS = {
+    "comparator": "inverter_comparator",
+    "half": "inverter_half",
+    "neuron1": "inverter_neuron1",
+    "neuron0": "inverter_neuron0",
+    "buffer": "inverter_buffer",
+}
 SAMPLER = "transmission_gate_sampler"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+TARGET = re.compile(r"^E\w+ target_(\w+) 0 vdd 0 (\S+)\s*$", re.M)
 
 
 class BenchFailed(Exception):
@@ -79,6 +90,23 @@ def stand_in(folder: Path, cell: str, ports: str, body: str) -> Path:
 
 # inverter_dc
 
+def target_fraction(name: str) -> float:
+    """The description's switching point as a fraction of the supply it was sized at."""
+    return load(DESCRIPTIONS / f"{INVERTERS[name]}.py").vm / TT_VDD
+
+
+def test_inverter_dc_targets_follow_the_descriptions():
+    netlist = re.split(r"^\.control\s*$", (BENCHES / "inverter_dc.sp").read_text(), flags=re.M)[0]
+    lines = [line for line in netlist.splitlines() if "target_" in line.lower() and not line.startswith("*")]
+    found = [TARGET.match(line) for line in lines]
+    assert all(found), f"unread target lines: {[line for line, match in zip(lines, found) if not match]}"
+    names = [match[1] for match in found]
+    assert sorted(names) == sorted(INVERTERS), names
+
+    for match in found:
+        assert float(match[2]) == pytest.approx(target_fraction(match[1]), abs=5e-7), match[1]
+
+
 def test_inverter_dc_against_plain_sweep(tmp_path):
     cells = [built(cell) for cell in INVERTERS.values()]
     figures = run_bench("inverter_dc", cells, tmp_path / "bench")
@@ -106,7 +134,7 @@ def test_inverter_dc_against_plain_sweep(tmp_path):
         gain = np.max(np.abs(np.gradient(vout, vin)))
 
         assert figures[f"{name}_vm_mv"] == pytest.approx(1000 * vm, abs=0.5)
-        assert figures[f"{name}_vm_error_mv"] == pytest.approx(1000 * vm - 600, abs=0.5)
+        assert figures[f"{name}_vm_error_mv"] == pytest.approx(1000 * (vm - target_fraction(name) * 1.2), abs=0.5)
         assert figures[f"{name}_gain"] == pytest.approx(gain, rel=0.03)
 
 
@@ -114,7 +142,9 @@ def test_inverter_dc_against_plain_sweep(tmp_path):
 # The steeper step comes first in one cell and last in another.
 STEPS = {
     "comparator": [(8.0, 0.50), (4.0, 0.75)],
-    "neuron": [(5.0, 0.45), (20.0, 0.70)],
+    "half": [(3.0, 0.40), (15.0, 0.62)],
+    "neuron1": [(16.0, 0.52), (6.0, 0.66)],
+    "neuron0": [(5.0, 0.45), (20.0, 0.70)],
     "buffer": [(12.0, 0.60)],
 }
 WIDTH = 0.02
@@ -143,7 +173,7 @@ def test_inverter_dc_stand_ins(tmp_path, vdd):
         assert gain == pytest.approx(max(slope for slope, _ in steps), rel=1e-3)
 
         assert figures[f"{name}_vm_mv"] == pytest.approx(1000 * vm, abs=0.1)
-        assert figures[f"{name}_vm_error_mv"] == pytest.approx(1000 * (vm - vdd / 2), abs=0.1)
+        assert figures[f"{name}_vm_error_mv"] == pytest.approx(1000 * (vm - target_fraction(name) * vdd), abs=0.1)
         assert figures[f"{name}_gain"] == pytest.approx(gain, rel=0.01)
 
 
@@ -152,14 +182,15 @@ def test_inverter_dc_stand_ins(tmp_path, vdd):
     ("A Y VDD", "BOUT Y 0 V = 0.6 - 0.24 * tanh((v(A) - 0.6) / 0.02)"),
 ], ids=["no_crossing", "port_missing"])
 def test_inverter_dc_fails_on_a_bad_buffer(tmp_path, ports, body):
-    cells = [stepped_inverter(tmp_path, INVERTERS[name], STEPS[name]) for name in ("comparator", "neuron")]
+    cells = [stepped_inverter(tmp_path, INVERTERS[name], STEPS[name]) for name in INVERTERS if name != "buffer"]
     cells.append(stand_in(tmp_path, INVERTERS["buffer"], ports, body))
     with pytest.raises(BenchFailed):
         run_bench("inverter_dc", cells, tmp_path / "bench")
 
 
-def test_inverter_dc_fails_without_a_cell(tmp_path):
-    cells = [built(INVERTERS["comparator"]), built(INVERTERS["neuron"])]
+@pytest.mark.parametrize("missing", INVERTERS)
+def test_inverter_dc_fails_without_a_cell(tmp_path, missing):
+    cells = [built(cell) for name, cell in INVERTERS.items() if name != missing]
     with pytest.raises(BenchFailed):
         run_bench("inverter_dc", cells, tmp_path / "bench")
 

@@ -32,6 +32,9 @@ REFUSED = [
     ("garbled_python", "file"),
     ("raises_on_load", "file"),
     ("file_name_differs", "name"),
+    ("vm_at_supply", "vm"),
+    ("vm_at_ground", "vm"),
+    ("vm_not_a_number", "vm"),
     ("no_such_description", "file"),
 ]
 
@@ -70,6 +73,11 @@ def test_just_inside_limits_loads(case, device, attribute, value):
     assert getattr(cell.devices()[device], attribute) == pytest.approx(value, abs=1e-9)
 
 
+@pytest.mark.parametrize("case, value", [("vm_below_supply", 1.195), ("vm_above_ground", 0.005)])
+def test_switching_point_just_inside_the_rails_loads(case, value):
+    assert load(DESCRIPTIONS / f"{case}.py").vm == pytest.approx(value)
+
+
 def test_two_cells_with_one_name_are_refused():
     for path in TWINS:
         assert load(path).name == "inverter_twin"
@@ -83,7 +91,8 @@ def test_two_cells_with_one_name_are_refused():
 def test_primitives_load_together():
     cells = load_all(PRIMITIVES)
     names = {cell.name for cell in cells}
-    assert {"inverter_comparator", "inverter_neuron", "inverter_buffer", "transmission_gate_sampler"} <= names
+    assert {"inverter_comparator", "inverter_half", "inverter_neuron1", "inverter_neuron0", "inverter_buffer",
+            "transmission_gate_sampler"} <= names
 
 
 # refusals through the command line

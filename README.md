@@ -2,7 +2,7 @@
 
 dendrite-cells is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and of the two blocks that our sensor node builds from them. adc3 is the capacitively coupled 3-bit neuron-MOS converter ported to CMOS, and sram8x8 is a sample buffer of 8 words by 8 bits in our own 6T bitcell. Both are parked for most of each sampling period, so wake-up and parked current matter as much as accuracy.
 
-Every cell is described once, in Python. The description gives the devices, their sizes and finger counts, and the ports. Jinja2 turns it into a SPICE subcircuit, Python turns it into a Magic Tcl script, and Magic draws the transistors with the kit's device generators, paints our own wiring, ties and labels, and writes the GDS and LEF.
+Every cell is described once, in Python. The description gives the devices, their sizes and finger counts, the ports, and for an inverter the switching point it is sized for. Jinja2 turns it into a SPICE subcircuit, Python turns it into a Magic Tcl script, and Magic draws the transistors with the kit's device generators, paints our own wiring, ties and labels, and writes the GDS and LEF.
 
 ## Setting up and testing
 
@@ -23,7 +23,7 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_neuron, inverter_buffer, transmission_gate_sampler |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler |
 
 The `*.limits.toml` files and the rows of `signoff/pending` are copies of the locked specification (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
 
@@ -31,11 +31,22 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 
 | Bench | Figures | Row |
 |---|---|---|
-| `benches/inverter_dc.sp` | switching point, its distance from VDD/2, peak gain of each inverter | within ±60 mV of VDD/2 and a gain of at least 6, at every corner |
+| `benches/inverter_dc.sp` | switching point, its distance from the inverter's own target (its `vm` as a fraction of VDD), peak gain of each inverter | within ±60 mV of the target and a gain of at least 6, at every corner |
 | `benches/transmission_gate_ron.sp` | largest on-resistance of the sampler over 0 to VDD | at most 186 kΩ at every corner, each also at −40 °C and 125 °C |
 | `benches/inverter_buffer_edges.sp` | 10–90% rise and fall of the buffer into 50 fF | at most 2 ns at ss_hot |
 
-The sizes come from `dendrite/analysis.py`, which fits Vt and K' of each device at its own W and L around the switching point (`python -m dendrite.analysis fit` writes `dendrite/squarelaw_tt.csv`) and solves the square-law switching point for the pmos width (`python -m dendrite.analysis size`).
+## Sizing
+
+The sizes come from `dendrite/analysis.py`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. `doc/adc3_sizing.rst` gives the sizes, the thresholds, the parasitics and the corners.
+
+| Command | What it does |
+|---|---|
+| `python -m dendrite.analysis fit` | fits every inverter device at tt around its cell's `vm` and writes `dendrite/squarelaw_tt.csv` |
+| `python -m dendrite.analysis report` | sizes the floating-gate inverters, writes `doc/adc3_sizing.rst`, and fails if a description differs from the sizing |
+| `python -m dendrite.analysis vm` | prints each inverter's square-law switching point beside a DC sweep of its built netlist |
+| `python -m dendrite.analysis size --vm 0.6 --nmos 0.15/0.13` | the pmos width of one inverter for a switching point |
+
+After a change of a description or of the model, run `report`, copy the sizes it prints into the descriptions, run `fit` and `report` again, and commit the table and the report with the descriptions. The tests compare both with a fresh run.
 
 ## Planted faults
 
@@ -43,7 +54,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| comparator_pmos_missized | the comparator pmos widened from 0.44 to 2.00 um | spec:comparator_switching_point |
+| comparator_pmos_missized | the comparator pmos widened from 0.50 to 2.00 um | spec:comparator_switching_point |
 | strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
 
 ## Layout of the repository
@@ -64,8 +75,10 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Cell | Ports | Purpose |
 |---|---|---|
-| inverter_comparator | A Y VDD VSS | near-minimum comparator inverter of the threshold inverters |
-| inverter_neuron | A Y VDD VSS | Neuron inverter at about twice minimum area |
+| inverter_comparator | A Y VDD VSS | near-minimum comparator of the inverters 1/4 and 3/4, sized for a switching point of 608 mV |
+| inverter_half | A Y VDD VSS | the half inverter on Vin_up, sized for VDD/2 |
+| inverter_neuron1 | A Y VDD VSS | Neuron.1 inverter at about twice minimum area, sized for 591 mV |
+| inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
 | inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load |
 | transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
 
@@ -82,9 +95,10 @@ Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate
        "inverter_example",
        nmos=Mos("sg13_lv_nmos", w=0.30, l=0.13),
        pmos=Mos("sg13_lv_pmos", w=0.60, l=0.13),
+       vm=0.600,
    )
    ```
 
-   The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing, repeated or reordered port, a kit other than ihp-sg13g2, or a name that another cell already has. Note that the kit's Magic generator rounds W and L to 10 nm, so a finger width or length off the 10 nm grid is refused too, because LVS would see the rounded size.
-2. Add the cell to `[library] cells` in its signoff configuration, with benches and rows for what it must meet.
+   An inverter's `vm` is the switching point it is sized for at tt and 1.2 V (0.6 V when it is left out). The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing, repeated or reordered port, a kit other than ihp-sg13g2, a `vm` that is not a voltage between the rails, or a name that another cell already has. Note that the kit's Magic generator rounds W and L to 10 nm, so a finger width or length off the 10 nm grid is refused too, because LVS would see the rounded size.
+2. Add the cell to `[library] cells` in its signoff configuration, with benches and rows for what it must meet. A new inverter also needs its target in `benches/inverter_dc.sp` and its fit in the square-law table (`python -m dendrite.analysis fit`).
 3. Run `make`, `make views` and `make check`, and commit the description with its views.
