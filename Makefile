@@ -18,10 +18,16 @@ VIEWS := $(CELLS:%=views/spice/%.spice) $(CELLS:%=views/lef/%.lef)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
+# outputs of a description that is gone would stay behind and fail signoff's rebuilt check
+STALE := $(filter-out $(BUILT),$(wildcard build/spice/*.spice build/lef/*.lef build/gds/*.gds))
+STALE_VIEWS := $(filter-out $(VIEWS),$(wildcard views/spice/*.spice views/lef/*.lef))
+
 all: $(BUILT)
+	$(if $(STALE),rm -f $(STALE))
 
 # committed copies; signoff's rebuilt check compares them with build/
 views: $(VIEWS)
+	$(if $(STALE_VIEWS),rm -f $(STALE_VIEWS))
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

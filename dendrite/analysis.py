@@ -634,6 +634,14 @@ def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring: floa
     return Release(run.measures["released"] - run.measures["parked"], run.measures["unit_f"])
 
 
+def rising_root(function, value: float, low: float, high: float, steps: int = 60) -> float:
+    """Where a rising function reaches value, by bisection between low and high."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(middle) < value else (low, middle)
+    return (low + high) / 2
+
+
 @dataclass(frozen=True)
 class GateModel:
     """Charge conservation on one floating gate between refresh and evaluation.
@@ -690,10 +698,7 @@ class GateModel:
         if not self.charge(low, levels) <= held <= self.charge(high, levels):
             raise AnalysisError(f"{self.stage.title}: no gate voltage within the sweep holds the charge at "
                                 f"VIN = {vin:.4f} V")
-        for _ in range(60):
-            middle = (low + high) / 2
-            low, high = (middle, high) if self.charge(middle, levels) < held else (low, middle)
-        return (low + high) / 2
+        return rising_root(lambda gate: self.charge(gate, levels), held, low, high)
 
     def input_gain(self, step: Step) -> float:
         """dVIN/dVg at the threshold, to refer a gate error to the input."""
@@ -733,10 +738,7 @@ def target_vm(model: GateModel, step: Step) -> float:
     if not model.threshold(step, low) < ideal < model.threshold(step, high):
         raise AnalysisError(f"{model.stage.title}: no switching point between {low:.2f} and {high:.2f} V "
                             f"puts step {step.k} on {ideal:.4f} V")
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if model.threshold(step, middle) < ideal else (low, middle)
-    return (low + high) / 2
+    return rising_root(lambda vm: model.threshold(step, vm), ideal, low, high)
 
 
 REFRESH_S = 250e-9

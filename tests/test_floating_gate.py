@@ -196,24 +196,29 @@ def test_unit_capacitance_against_hand_value(comparator):
     assert release.unit == pytest.approx(analysis.unit_capacitance_by_hand(), rel=0.005)
 
 
-def ac_capacitance(cell, gate_volts, folder):
-    """Small-signal gate capacitance of the inverter at one bias, from an AC run."""
+def ac_capacitance(cell, volts, folder):
+    """Small-signal capacitance of the inverter's gate and of the off pmos reset's drain, from one AC run."""
     body = [f".include {analysis.inverter_include(cell, folder)}",
             "Vdd vdd 0 1.2",
-            f"Vgate a 0 dc {gate_volts:g} ac 1",
-            f"X1 a y vdd 0 {cell.name}"]
-    control = ["ac lin 1 1meg 1meg", "let capacitance = -imag(i(vgate)) / (2 * pi * 1meg)",
-               "echo capacitance = $&capacitance"]
-    run = analysis.simulate(analysis.deck("gate capacitance", analysis.TT, body, control))
-    return run.measures["capacitance"]
+            f"Vgate a 0 dc {volts:g} ac 1",
+            f"Vdrain d 0 dc {volts:g} ac 1",
+            f"X1 a y vdd 0 {cell.name}",
+            analysis.reset_line("XR", "d", "vdd", analysis.RESET_PMOS)]
+    control = ["ac lin 1 1meg 1meg",
+               "let gate = -imag(i(vgate)) / (2 * pi * 1meg)",
+               "let drain = -imag(i(vdrain)) / (2 * pi * 1meg)",
+               "echo gate = $&gate", "echo drain = $&drain"]
+    run = analysis.simulate(analysis.deck("gate and drain capacitance", analysis.TT, body, control))
+    return run.measures["gate"], run.measures["drain"]
 
 
-@pytest.mark.parametrize("gate_volts", [0.2, 1.1])
-def test_gate_charge_slope_against_ac_capacitance(comparator, gate_volts, tmp_path):
+@pytest.mark.parametrize("volts", [0.2, 1.1])
+def test_charge_slopes_against_ac_capacitance(comparator, volts, tmp_path):
     # away from VM the output is flat, so quasi-static and small-signal capacitance agree
-    gate, _ = analysis.charge_sweep(comparator, analysis.RESET_PMOS)
-    slope = gate.capacitance(gate_volts - 0.01, gate_volts + 0.01)
-    assert slope == pytest.approx(ac_capacitance(comparator, gate_volts, tmp_path), rel=0.03)
+    gate, drain = analysis.charge_sweep(comparator, analysis.RESET_PMOS)
+    ac_gate, ac_drain = ac_capacitance(comparator, volts, tmp_path)
+    assert gate.capacitance(volts - 0.01, volts + 0.01) == pytest.approx(ac_gate, rel=0.03)
+    assert drain.capacitance(volts - 0.01, volts + 0.01) == pytest.approx(ac_drain, rel=0.03)
 
 
 @pytest.mark.parametrize("name, sign", [("quarter", +1), ("neuron1", -1)])
@@ -253,6 +258,19 @@ def test_model_against_transient_of_the_quarter_stage(comparator, quarter):
     stage, model, *_ = quarter
     assert model.threshold(stage.steps[0]) == pytest.approx(0.3, abs=0.002)
     assert abs(transient_error(comparator, quarter, model)) <= TRANSIENT_TOLERANCE_V
+
+
+@pytest.mark.parametrize("corner", ["sf_cold", "fs_hot"])
+def test_model_against_transient_at_a_corner(corner):
+    # the report's corner table uses the DC-sweep VM there; Neuron.1 moved furthest from it
+    stage = analysis.stage("neuron1")
+    cell = load(PRIMITIVES / f"{stage.cell}.py")
+    at = analysis.CORNERS[corner]
+    swept = analysis.swept_vm(cell, at)
+    model = analysis.gate_model(stage, cell, swept, at)
+    step = stage.steps[0]
+    gate = analysis.evaluated_gate(stage, cell, step, model.threshold(step), at)
+    assert abs((gate - swept) * model.input_gain(step)) <= TRANSIENT_TOLERANCE_V
 
 
 def planted(quarter, error: str) -> GateModel:

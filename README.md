@@ -37,7 +37,7 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 
 ## Sizing
 
-The sizes come from `dendrite/analysis.py`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. `doc/adc3_sizing.rst` gives the sizes, the thresholds, the parasitics and the corners.
+The sizes come from `dendrite/analysis.py`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, and the thresholds at the corners.
 
 | Command | What it does |
 |---|---|
@@ -67,7 +67,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `views/` | generated SPICE and LEF views, each with a first line naming its generator |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the generated sizing report |
 | `tests/` | pytest suites, with inputs in `tests/cases/` |
 | `build/` | Tcl, GDS, LEF, netlists and signoff runs (not committed) |
 
