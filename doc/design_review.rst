@@ -29,7 +29,7 @@ Findings of the first review
    * - 3
      - A2, Neuron.1 and Neuron.0 all read the analog V1/2 at their own switching points, so t4 shows three different codes near VDD/2.
      - medium
-     - A2 is taken from the first regeneration inverter of V1/2, and both Neuron arrays take V1/2b, so all three change on one edge.
+     - A2 is taken from the third inverter of the four-inverter regeneration chain of V1/2, and both Neuron arrays take V1/2b from the end of the same chain, so all three change on one edge.
      - ``bubble_mv`` at t4 from the ramp bench. Not built yet: ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:bench/ramp``.
    * - 4
      - The release steps of the pmos and nmos reset switches move the two owners of t2 apart, and the gap is centred on a ramp step, which then reads code 0 between 1 and 2.
