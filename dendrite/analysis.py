@@ -582,7 +582,7 @@ def charge_sweep(cell: Inverter, reset: Mos | None, corner: Corner = TT) -> tupl
     return inverter, drain
 
 
-def gate_lines(stage: Stage, cell: Inverter, corner: Corner, wiring: float, gate: str = "g") -> list[str]:
+def gate_lines(stage: Stage, cell: Inverter, wiring: float, gate: str = "g") -> list[str]:
     """Units, wiring, inverter and reset switch of one floating gate; the nets are left to the caller."""
     lines = []
     number = 0
@@ -616,7 +616,7 @@ def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring: floa
         body = [f".include {inverter_include(cell, Path(scratch))}",
                 f"Vdd vdd 0 {corner.vdd:g}",
                 *[f"V{coupling.net} {coupling.net} 0 {coupling.refresh * corner.vdd:g}" for coupling in stage.couplings],
-                *gate_lines(stage, cell, corner, wiring),
+                *gate_lines(stage, cell, wiring),
                 reset_control(stage, corner.vdd, RELEASE_AT_S)]
         control = [f"tran 10p {RELEASE_READ_S:g} 0 10p",
                    f"meas tran parked find v(g) at={RELEASE_AT_S - 1e-9:g}",
@@ -769,7 +769,7 @@ def evaluated_gate(stage: Stage, cell: Inverter, step: Step, vin: float, corner:
         body = [f".include {inverter_include(cell, Path(scratch))}",
                 f"Vdd vdd 0 {corner.vdd:g}",
                 *sources,
-                *gate_lines(stage, cell, corner, wiring),
+                *gate_lines(stage, cell, wiring),
                 reset_control(stage, corner.vdd, REFRESH_S)]
         control = [f"tran 10p {end:g} 0 0.2n",
                    f"meas tran evaluated find v(g) at={end:g}"]
