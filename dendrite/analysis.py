@@ -840,6 +840,7 @@ def size_cell(cell: Inverter, stages: list[Stage], corner: Corner = TT, wiring: 
         current = sized
     raise AnalysisError(f"{cell.name}: the pmos width did not settle in {limit} rounds")
 
+
 # command line
 
 def inverters(paths) -> list[Inverter]:

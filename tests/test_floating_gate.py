@@ -237,6 +237,25 @@ def test_release_step_against_a_full_refresh(name, sign):
     assert gate - park == pytest.approx(release.step, abs=0.05e-3)
 
 
+def test_a_plain_stage_has_no_release_and_no_floating_gate(comparator):
+    half = analysis.stage("half")
+    with pytest.raises(AnalysisError):
+        analysis.release_step(half, comparator)
+    with pytest.raises(AnalysisError):
+        analysis.evaluated_gate(half, comparator, half.steps[0], 0.6)
+
+
+def test_ngspice_runs_fail_without_ngspice(comparator, monkeypatch):
+    monkeypatch.setattr(analysis, "NGSPICE", "ngspice-not-installed")
+    quarter = analysis.stage("quarter")
+    with pytest.raises(AnalysisError):
+        analysis.charge_sweep(comparator, analysis.RESET_PMOS)
+    with pytest.raises(AnalysisError):
+        analysis.release_step(quarter, comparator)
+    with pytest.raises(AnalysisError):
+        analysis.evaluated_gate(quarter, comparator, quarter.steps[0], 0.3)
+
+
 @pytest.fixture(scope="module")
 def quarter(comparator):
     table = read_table()
