@@ -10,6 +10,10 @@ DESCRIPTIONS := $(sort $(wildcard cells/primitives/*.py))
 CELLS := $(notdir $(DESCRIPTIONS:.py=))
 LIBRARY := $(wildcard dendrite/*.py dendrite/templates/*.j2)
 
+# the geometric checks pick rings and arrays by name, which a test holds to the descriptions
+RINGS := $(filter %_ring,$(CELLS))
+ARRAYS := $(filter cmim_array_%,$(CELLS))
+
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT := $(GDS) $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef)
 VIEWS := $(CELLS:%=views/spice/%.spice) $(CELLS:%=views/lef/%.lef)
@@ -59,7 +63,10 @@ views/lef/%.lef: build/lef/%.lef
 
 check: all
 	$(VPY) -m pytest -q
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; \
+	$(VPY) -m dendrite.checks.ring_closure $(foreach cell,$(RINGS),build/gds/$(cell).gds cells/primitives/$(cell).py) || status=1; \
+	$(VPY) -m dendrite.checks.common_centroid $(foreach cell,$(ARRAYS),build/gds/$(cell).gds cells/primitives/$(cell).py) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 		echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 
 clean:

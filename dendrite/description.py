@@ -156,6 +156,164 @@ class TransmissionGate(Cell):
         return {"nmos": self.nmos, "pmos": self.pmos}
 
 
+RING_MIN_WIDTH_UM = 0.30
+RING_SIDES = ("north", "south", "east", "west")
+
+
+def _size(source: str, where: str, value, least: float) -> None:
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise DescriptionError(source, where, f"{value!r} is not a size in um")
+    if not on_grid(value):
+        raise DescriptionError(source, where, f"{value} um is off the {GRID_UM} um grid")
+    if value < least - 1e-9:
+        raise DescriptionError(source, where, f"{value} um is under the {least} um minimum")
+
+
+@dataclass
+class Ring(Cell):
+    """A closed tie loop around an inner box, with the other supply carried across it on Metal2.
+
+    The inner box runs from (0, 0) to inner in the cell's own um, and no shape of the ring
+    reaches into it. width is the tie diffusion's width."""
+
+    inner: tuple[float, float] = (10.0, 10.0)
+    width: float = 0.36
+    crossing: str = "west"
+    tie: ClassVar[str] = ""
+
+    def inner_box(self) -> tuple[float, float, float, float]:
+        return (0.0, 0.0, float(self.inner[0]), float(self.inner[1]))
+
+    def check(self) -> None:
+        super().check()
+        if not isinstance(self.inner, tuple) or len(self.inner) != 2:
+            raise DescriptionError(self.source, "inner", f"{self.inner!r} is not a (width, height) pair in um")
+        for axis, value in zip(("inner.width", "inner.height"), self.inner):
+            _size(self.source, axis, value, 2.0)
+        _size(self.source, "width", self.width, RING_MIN_WIDTH_UM)
+        if self.crossing not in RING_SIDES:
+            raise DescriptionError(self.source, "crossing",
+                                   f"{self.crossing!r} is not a side ({', '.join(RING_SIDES)})")
+
+
+@dataclass
+class SubstrateRing(Ring):
+    """p+ ties in the substrate, tied to VSS, with VDD carried across."""
+
+    port_order: tuple[str, ...] = ("VSS", "VDD")
+    family: ClassVar[str] = "ring"
+    required_ports: ClassVar[tuple[str, ...]] = ("VSS", "VDD")
+    tie: ClassVar[str] = "p+"
+
+
+@dataclass
+class NwellRing(Ring):
+    """n+ ties in an n-well loop, tied to VDD, with VSS carried across."""
+
+    port_order: tuple[str, ...] = ("VDD", "VSS")
+    family: ClassVar[str] = "ring"
+    required_ports: ClassVar[tuple[str, ...]] = ("VDD", "VSS")
+    tie: ClassVar[str] = "n+"
+
+
+# the kit's Magic generator draws a 5.8 um unit in a 7 um Metal5 plate; 7.25 um clears M5.b with the
+# plates of neighbouring units 0.25 um apart
+CMIM_PITCH_UM = 7.25
+CMIM_UNIT_UM = 5.8
+CMIM_UNIT_LEAST_UM = 1.14   # MIM.a
+CMIM_UNIT_MOST_UM = 30.0    # largest side the kit's cap_cmim generator draws
+DUMMY = "#"
+GAP = "."
+
+
+@dataclass
+class CmimArray(Cell):
+    """cap_cmim units on a grid of pitch um. The placement lists rows from north to south.
+
+    Each character of a row is one site: a terminal's letter, DUMMY for a dummy unit (both plates
+    on VSS), or GAP for an empty site, where the common top plate TOP leaves the array. Every top
+    plate of a terminal's unit is TOP, every bottom plate is the terminal."""
+
+    unit: float = CMIM_UNIT_UM
+    pitch: float = CMIM_PITCH_UM
+    terminals: tuple[tuple[str, int], ...] = ()
+    placement: tuple[str, ...] = ()
+    family: ClassVar[str] = "cmim_array"
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return ("TOP", *(name for name, _ in self.terminals), "VSS")
+
+    @property
+    def required_ports(self) -> tuple[str, ...]:
+        return self.ports
+
+    def sites(self) -> list[tuple[int, int, str]]:
+        """(column, row, character) of every site, row 0 at the south edge."""
+        rows = len(self.placement)
+        return [(column, rows - 1 - line, character)
+                for line, text in enumerate(self.placement) for column, character in enumerate(text)]
+
+    def capacitors(self) -> list[tuple[str, str, str]]:
+        """(instance, top plate net, bottom plate net) of every unit, terminals first, then the dummies."""
+        out = []
+        for name, _ in self.terminals:
+            out += [(f"XC{name}{index}", "TOP", name) for index in range(len(self.units(name)))]
+        out += [(f"XD{index}", "VSS", "VSS") for index in range(len(self.units(DUMMY)))]
+        return out
+
+    def units(self, terminal: str) -> list[tuple[int, int]]:
+        return [(column, row) for column, row, character in self.sites() if character == terminal]
+
+    def check(self) -> None:
+        if not isinstance(self.terminals, tuple) or not self.terminals:
+            raise DescriptionError(self.source, "terminals", "no terminals")
+        for entry in self.terminals:
+            if (not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[0], str)
+                    or len(entry[0]) != 1 or not entry[0].isupper()
+                    or not isinstance(entry[1], int) or isinstance(entry[1], bool) or entry[1] < 1):
+                raise DescriptionError(self.source, "terminals",
+                                       f"{entry!r} is not a (capital letter, unit count of at least 1) pair")
+        names = [name for name, _ in self.terminals]
+        super().check()
+        _size(self.source, "unit", self.unit, CMIM_UNIT_LEAST_UM)
+        if self.unit > CMIM_UNIT_MOST_UM + 1e-9:
+            raise DescriptionError(self.source, "unit", f"{self.unit} um is over the generator's {CMIM_UNIT_MOST_UM} um")
+        if not on_grid(self.unit, DEVICE_GRID_UM):
+            raise DescriptionError(self.source, "unit",
+                                   f"{self.unit} um is off the {DEVICE_GRID_UM} um grid of the kit's device generator")
+        if not isinstance(self.pitch, (int, float)) or isinstance(self.pitch, bool) or not on_grid(self.pitch):
+            raise DescriptionError(self.source, "pitch", f"{self.pitch!r} is not a size on the {GRID_UM} um grid")
+        # the generator's Metal5 plate reaches 0.6 um past the unit, and plates keep M5.b apart
+        least = round(self.unit + 1.2 + 0.25, 6)
+        if self.pitch < least - 1e-9:
+            raise DescriptionError(self.source, "pitch",
+                                   f"{self.pitch} um is under {least} um, the plate and the space between plates")
+        rows = self.placement
+        if not isinstance(rows, tuple) or len(rows) < 3 or not all(isinstance(row, str) for row in rows):
+            raise DescriptionError(self.source, "placement", "needs at least three rows of text")
+        if len({len(row) for row in rows}) != 1 or len(rows[0]) < 3:
+            raise DescriptionError(self.source, "placement", "rows must be of one length, at least three sites")
+        allowed = set(names) | {DUMMY, GAP}
+        for line, row in enumerate(rows):
+            unknown = sorted(set(row) - allowed)
+            if unknown:
+                raise DescriptionError(self.source, "placement",
+                                       f"row {line} holds {''.join(unknown)!r}, not a terminal, {DUMMY!r} or {GAP!r}")
+        last_column, last_row = len(rows[0]) - 1, len(rows) - 1
+        for column, row, character in self.sites():
+            edge = column in (0, last_column) or row in (0, last_row)
+            if edge and character != DUMMY:
+                raise DescriptionError(self.source, "placement",
+                                       f"edge site column {column}, row {row} is {character!r}, not a dummy")
+        for name, count in self.terminals:
+            placed = len(self.units(name))
+            if placed != count:
+                raise DescriptionError(self.source, "placement", f"{name} has {placed} units, the terminal {count}")
+        if not any(character == GAP for _, _, character in self.sites()):
+            raise DescriptionError(self.source, "placement", f"no gap ({GAP!r}) for TOP to leave the array")
+
+
 def load(path: str | Path) -> Cell:
     """Run one description file and return its checked `cell`."""
     path = Path(path)

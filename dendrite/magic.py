@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .description import Cell, Inverter, Mos, TransmissionGate
+from .description import Cell, CmimArray, Inverter, Mos, Ring, TransmissionGate
 
 # Magic's internal unit with the kit's magicrc (magscale 1 2)
 UNIT_UM = 0.005
@@ -17,6 +17,7 @@ UNIT_UM = 0.005
 # design rules used in placement, in internal units
 CONT = 32            # Cnt.a
 CONT_ACTIV = 14      # Cnt.c, Cnt.d
+CONT_SPACE = 36      # Cnt.b
 M1_WIDTH = 32        # M1.a
 M1_SPACE = 36        # M1.b
 VIA1 = 40            # V1.a cut of 0.19 um, which Magic cuts from a 0.20 um via1 square
@@ -27,6 +28,8 @@ POLY_ACTIV = 14      # Gat.d
 NWELL_PACTIV = 62    # NW.c
 NWELL_NACTIV = 62    # NW.d
 NWELL_NTAP = 48      # NW.e
+NWELL_SPACE = 124    # NW.b
+PSD_PACTIV = 6       # pSD.c1, which Magic grows around a p+ tie
 
 # our own choices
 RAIL = 96            # rail height
@@ -174,6 +177,8 @@ class Drawing:
         self.name = name
         self.paint: list[tuple[str, Rect]] = []
         self.devices: list[tuple[Mos, DeviceShape, int, int]] = []
+        # other kit devices: generator, its arguments, lower-left corner of its bounding box
+        self.generated: list[tuple[str, str, int, int]] = []
         self.labels: list[tuple[str, str, Rect]] = []
 
     def add(self, layer: str, rect: Rect) -> None:
@@ -183,6 +188,10 @@ class Drawing:
     def place(self, mos: Mos, shape: DeviceShape, x: int, y: int) -> None:
         """Put a device with its generator origin at (x, y)."""
         self.devices.append((mos, shape, x, y))
+
+    def generate(self, device: str, arguments: str, llx: int, lly: int) -> None:
+        """Put a kit device other than a transistor with the lower-left corner of its box at (llx, lly)."""
+        self.generated.append((device, arguments, llx, lly))
 
     def label(self, port: str, layer: str, rect: Rect) -> None:
         self.labels.append((port, layer, rect))
@@ -195,6 +204,9 @@ class Drawing:
             llx, lly = x + shape.bbox[0], y + shape.bbox[1]
             out += [f"box {um(llx)} {um(lly)} {um(llx)} {um(lly)}",
                     f"magic::gencell sg13g2::{mos.device} {self.name}_m{index} {gencell_args(mos)}"]
+        for index, (device, arguments, llx, lly) in enumerate(self.generated):
+            out += [f"box {um(llx)} {um(lly)} {um(llx)} {um(lly)}",
+                    f"magic::gencell sg13g2::{device} {self.name}_d{index} {arguments}"]
         out += ["", "# flat top cell", f"flatten -nolabels {self.name}", f"load {self.name}",
                 f"cellname delete {self.name}_devices", ""]
         out.append("# wiring, ties and wells")
@@ -375,6 +387,12 @@ def transmission_gate_roles(cell: TransmissionGate) -> dict:
 
 
 def drawing_for(cell: Cell, shapes: dict[str, DeviceShape]) -> Drawing:
+    if isinstance(cell, Ring):
+        from .layout import ring
+        return ring.drawing(cell)
+    if isinstance(cell, CmimArray):
+        from .layout import cmim_array
+        return cmim_array.drawing(cell)
     if cell.nmos.fingers != cell.pmos.fingers:
         raise ValueError(f"{cell.source}: nmos.fingers: the layout needs as many pmos as nmos fingers")
     if isinstance(cell, Inverter):

@@ -13,9 +13,18 @@ NAMES = sorted(path.stem for path in (ROOT / "cells" / "primitives").glob("*.py"
 EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
 
 DOCUMENTED_PORTS = {
-    "inverter": ["A", "Y", "VDD", "VSS"],
-    "transmission_gate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "Inverter": ["A", "Y", "VDD", "VSS"],
+    "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "SubstrateRing": ["VSS", "VDD"],
+    "NwellRing": ["VDD", "VSS"],
 }
+
+
+def documented_ports(cell) -> list[str]:
+    # an array's ports are its top plate, its terminals in order and the dummies' net
+    if type(cell).__name__ == "CmimArray":
+        return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
+    return DOCUMENTED_PORTS[type(cell).__name__]
 
 GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "magscale_not_whole"]
 
@@ -102,12 +111,14 @@ def test_script_makes_every_port(name, primitive_shapes):
     cells, shapes = primitive_shapes
     cell = cells[name]
     painted, labels = read_script(magic.script(cell, shapes, f"{name}.gds", f"{name}.lef"))
-    ports = DOCUMENTED_PORTS[cell.family]
+    ports = documented_ports(cell)
 
-    assert sorted(port for port, *_ in labels) == sorted(ports)
+    # a ring labels both pads of its crossing
+    assert {port for port, *_ in labels} == set(ports)
+    assert len(labels) == len(ports) + (1 if cell.family == "ring" else 0)
     for port, layer, rect, number in labels:
         assert number == ports.index(port) + 1, port
-        assert layer in ("metal1", "metal2"), port
+        assert layer in (("metal1", "metal3") if cell.family == "cmim_array" else ("metal1",)), port
         assert any(inside(rect, shape) for shape in painted.get(layer, [])), f"{port} is not on painted {layer}"
 
 
@@ -121,7 +132,7 @@ def test_script_writes_gds_and_lef_pins(path, tmp_path, magic_ready):
 
     assert (tmp_path / f"{cell.name}.gds").stat().st_size > 0
     lef = (tmp_path / f"{cell.name}.lef").read_text()
-    assert re.findall(r"^\s*PIN (\S+)", lef, re.M) == DOCUMENTED_PORTS[cell.family]
+    assert re.findall(r"^\s*PIN (\S+)", lef, re.M) == documented_ports(cell)
 
 
 # run_magic

@@ -11,11 +11,21 @@ CASES = ROOT / "tests" / "cases"
 PRIMITIVES = sorted((ROOT / "cells" / "primitives").glob("*.py"))
 EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
 ALL = PRIMITIVES + EXAMPLES
+TRANSISTOR_CELLS = [path for path in ALL if load(path).devices()]
 
 DOCUMENTED_PORTS = {
-    "inverter": ["A", "Y", "VDD", "VSS"],
-    "transmission_gate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "Inverter": ["A", "Y", "VDD", "VSS"],
+    "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "SubstrateRing": ["VSS", "VDD"],
+    "NwellRing": ["VDD", "VSS"],
 }
+
+
+def documented_ports(cell) -> list[str]:
+    # an array's ports are its top plate, its terminals in order and the dummies' net
+    if type(cell).__name__ == "CmimArray":
+        return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
+    return DOCUMENTED_PORTS[type(cell).__name__]
 
 
 def instances(text: str) -> list[list[str]]:
@@ -54,7 +64,7 @@ def test_no_multiplier(path):
         assert "m" not in parameters(words), " ".join(words)
 
 
-@pytest.mark.parametrize("path", ALL, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", TRANSISTOR_CELLS, ids=lambda path: path.stem)
 def test_fingers_are_repeated_instances(path):
     cell = load(path)
     lines = instances(netlist.subcircuit(cell))
@@ -77,7 +87,7 @@ def test_ports_in_documented_order(path):
     subckt = [words for words in lines if words and words[0].lower() == ".subckt"]
     assert len(subckt) == 1
     assert subckt[0][1] == cell.name
-    assert subckt[0][2:] == DOCUMENTED_PORTS[cell.family]
+    assert subckt[0][2:] == documented_ports(cell)
     assert [words for words in lines if words][-1] == [".ends", cell.name]
 
 

@@ -1,0 +1,1 @@
+"""Layout writers of the primitive families that carry no transistor."""

@@ -1,0 +1,12 @@
+from dendrite import CmimArray
+
+cell = CmimArray(
+    "cmim_no_terminals",
+    terminals=(),
+    placement=(
+        "####",
+        "#AB#",
+        "#.A#",
+        "####",
+    ),
+)

@@ -11,7 +11,7 @@ A fresh machine needs two commands, run from the top of the repository:
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages that the library imports (Jinja2, NumPy, the klayout module, pytest), and builds every view of every cell into `build/` |
-| `make check` | runs pytest, then `signoff run` on each configuration, then prints `signoff/pending` |
+| `make check` | runs pytest, the ring-closure and common-centroid checks on every built ring and array, then `signoff run` on each configuration, and prints `signoff/pending` |
 
 `.ci/run` does the same on a clean clone and fails when any of it fails. `make views` copies the built SPICE and LEF views into `views/` for a commit, and signoff's rebuilt check compares the committed copies with the ones just built.
 
@@ -23,7 +23,9 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
+
+signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports.
 
 The `*.limits.toml` files and the rows of `signoff/pending` are copies of the locked specification (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
 
@@ -34,6 +36,7 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 | `benches/inverter_dc.sp` | switching point, its distance from the inverter's own target (its `vm` as a fraction of VDD), peak gain of each inverter | within ±60 mV of the target and a gain of at least 6, at every corner |
 | `benches/transmission_gate_ron.sp` | largest on-resistance of the sampler over 0 to VDD | at most 186 kΩ at every corner, each also at −40 °C and 125 °C |
 | `benches/inverter_buffer_edges.sp` | 10–90% rise and fall of the buffer into 50 fF | at most 2 ns at ss_hot |
+| `benches/cmim_array_ratio.sp` | coupling of each terminal of both arrays to the top plate, the ratio errors against the unit counts, and the top plate's parasitic to the dummies and substrate | ratio error within ±1% for each array, at every corner |
 
 ## Sizing
 
@@ -47,6 +50,17 @@ The sizes come from `dendrite/analysis.py`. It fits Vt and K' of each device at 
 | `python -m dendrite.analysis size --vm 0.6 --nmos 0.15/0.13` | the pmos width of one inverter for a switching point |
 
 After a change of a description or of the model, run `report`, copy the sizes it prints into the descriptions, run `fit` and `report` again, and commit the table and the report with the descriptions. The tests compare both with a fresh run.
+
+## Own checks
+
+Two geometric checks in KLayout Python read a built GDS and the cell's description. `make check` runs both on every ring and array, which it finds by name (`*_ring`, `cmim_array_*`). Each takes pairs of files and prints one line a cell when it passes, and one line a failure with its place in um otherwise.
+
+| Command | Proves | Exit |
+|---|---|---|
+| `python -m dendrite.checks.ring_closure GDS DESCRIPTION ...` | Activ, the contact row and Metal1 each form one closed loop around the inner box, nothing of them reaches into it, each port's labels are on one net (through Activ, Cont, Metal1, Via1 and Metal2), and the crossing is apart from the ring | 0 closed, 1 open or shorted, 3 can't run |
+| `python -m dendrite.checks.common_centroid GDS DESCRIPTION ...` | every unit's plates are on its terminal and TOP (or both on VSS for a dummy), each terminal has its unit count, each terminal's centroid is within one pitch of the array centre, and every edge site holds a dummy | 0 pass, 1 fail, 2 can't run |
+
+A missing or garbled GDS, a missing cell or layer, or a description of the wrong kind can't be checked, and fails. The contacts of a ring count as a closed row when they merge after growing by half of 0.22 um, which is more than the widest space the writer draws (0.215 um) and less than half the gap a missing contact leaves (0.52 um).
 
 ## Planted faults
 
@@ -62,6 +76,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Folder | Content |
 |---|---|
 | `dendrite/` | the library: descriptions, the netlist and Magic writers, the analysis |
+| `dendrite/layout/` | Magic writers of the ring and capacitor-array families |
+| `dendrite/checks/` | the ring-closure and common-centroid checks |
 | `dendrite/templates/` | Jinja2 templates of the SPICE subcircuits |
 | `cells/primitives/` | one description per primitive cell |
 | `benches/` | ngspice decks that signoff runs at every corner |
@@ -81,8 +97,23 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
 | inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load |
 | transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
+| cmim_array_2_1 | TOP A B VSS | 2:1 capacitor array of the inverters 1/4 and 3/4 and of Neuron.1 (A two units, B one) |
+| cmim_array_4_1_1_1 | TOP A B C D VSS | 4:1:1:1 capacitor array of Neuron.0 (A four units, B, C and D one each) |
+| substrate_ring | VSS VDD | p+ guard ring tied to VSS, with VDD carried across its west side on Metal2 |
+| nwell_ring | VDD VSS | n+ guard ring in an n-well loop tied to VDD, with VSS carried across on Metal2 |
 
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
+
+A capacitor array places one kit cap_cmim unit (5.8 um, 51.4 fF at tt) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
+
+| Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
+|---|---|---|---|---|---|
+| cmim_array_2_1 | 104.27 | 52.04 | +0.19% | +0.21% (ff_cold) | 4.13 |
+| cmim_array_4_1_1_1 | 208.19 | 52.16 | −0.22% (B) | −0.24% (ff_cold) | 7.91 |
+
+These figures were printed by `benches/cmim_array_ratio.sp` in `signoff run signoff/primitives.toml`, on the extracted arrays, in the run made with the commit that added the arrays. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because each top plate couples to the neighbouring dummy plates, so the floating-gate stages must take it from the extracted netlist.
+
+A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
 
 ## Adding a cell
 
@@ -100,5 +131,7 @@ Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate
    ```
 
    An inverter's `vm` is the switching point it is sized for at tt and 1.2 V (0.6 V when it is left out). The file name must equal the cell name. A description is refused, with the file and the field named and nothing written, for an unknown device, a width under 0.15 um a finger, a length under 0.13 um, a size off the 5 nm grid, a missing, repeated or reordered port, a kit other than ihp-sg13g2, a `vm` that is not a voltage between the rails, or a name that another cell already has. Note that the kit's Magic generator rounds W and L to 10 nm, so a finger width or length off the 10 nm grid is refused too, because LVS would see the rounded size.
+
+   A ring's name must end in `_ring` and an array's begin with `cmim_array_`, because `make check` finds them by name (a test holds every description to this).
 2. Add the cell to `[library] cells` in its signoff configuration, with benches and rows for what it must meet. A new inverter also needs its target in `benches/inverter_dc.sp` and its fit in the square-law table (`python -m dendrite.analysis fit`).
 3. Run `make`, `make views` and `make check`, and commit the description with its views.
