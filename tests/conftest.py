@@ -6,6 +6,20 @@ import pytest
 
 from dendrite import load, magic
 
+DOCUMENTED_PORTS = {
+    "Inverter": ["A", "Y", "VDD", "VSS"],
+    "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
+    "SubstrateRing": ["VSS", "VDD"],
+    "NwellRing": ["VDD", "VSS"],
+}
+
+
+def documented_ports(cell) -> list[str]:
+    # an array's ports are its top plate, its terminals in order and the dummies' net
+    if type(cell).__name__ == "CmimArray":
+        return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
+    return DOCUMENTED_PORTS[type(cell).__name__]
+
 
 @pytest.fixture(scope="session")
 def magic_ready():

@@ -1,6 +1,8 @@
 """The cap_cmim unit arrays: descriptions, netlists, the strap plan and the ratio bench."""
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -138,6 +140,25 @@ def test_ratio_bench_against_hand_capacitance(tmp_path):
     assert abs(figures["array_2_1_ratio_error_pct"]) < 0.01
     assert abs(figures["array_4_1_1_1_ratio_error_pct"]) < 0.01
     assert abs(figures["array_2_1_top_parasitic_ff"]) < 0.05
+
+
+def test_ratio_bench_on_the_extracted_arrays_against_hand_capacitance(tmp_path):
+    # signoff extract only writes the netlist that signoff's own runs simulate
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *ARRAYS], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = run_ratio([ROOT / "build" / "extracted" / f"{name}.spice" for name in ARRAYS], tmp_path)
+
+    # wiring adds about a femtofarad to a unit, where a wrong count or a lost terminal would be 50 fF
+    unit = 1e15 * unit_capacitance_by_hand()
+    assert figures["array_2_1_b_ff"] == pytest.approx(unit, rel=0.03)
+    assert figures["array_2_1_a_ff"] == pytest.approx(2 * unit, rel=0.03)
+    assert figures["array_4_1_1_1_a_ff"] == pytest.approx(4 * unit, rel=0.03)
+    assert figures["array_4_1_1_1_d_ff"] == pytest.approx(unit, rel=0.03)
+    assert figures["array_2_1_b_ff"] > unit
+    assert 0 < figures["array_2_1_top_parasitic_ff"] < 0.2 * unit
 
 
 def stand_ins(folder: Path, array_2_1: str, array_4_1_1_1: str) -> list[Path]:

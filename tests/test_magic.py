@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import documented_ports
 
 from dendrite import Mos, load, magic
 
@@ -11,20 +12,6 @@ CASES = ROOT / "tests" / "cases"
 MAG = CASES / "mag"
 NAMES = sorted(path.stem for path in (ROOT / "cells" / "primitives").glob("*.py"))
 EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
-
-DOCUMENTED_PORTS = {
-    "Inverter": ["A", "Y", "VDD", "VSS"],
-    "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
-    "SubstrateRing": ["VSS", "VDD"],
-    "NwellRing": ["VDD", "VSS"],
-}
-
-
-def documented_ports(cell) -> list[str]:
-    # an array's ports are its top plate, its terminals in order and the dummies' net
-    if type(cell).__name__ == "CmimArray":
-        return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
-    return DOCUMENTED_PORTS[type(cell).__name__]
 
 GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "magscale_not_whole"]
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import documented_ports
 
 from dendrite import load, netlist
 
@@ -12,20 +13,6 @@ PRIMITIVES = sorted((ROOT / "cells" / "primitives").glob("*.py"))
 EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
 ALL = PRIMITIVES + EXAMPLES
 TRANSISTOR_CELLS = [path for path in ALL if load(path).devices()]
-
-DOCUMENTED_PORTS = {
-    "Inverter": ["A", "Y", "VDD", "VSS"],
-    "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
-    "SubstrateRing": ["VSS", "VDD"],
-    "NwellRing": ["VDD", "VSS"],
-}
-
-
-def documented_ports(cell) -> list[str]:
-    # an array's ports are its top plate, its terminals in order and the dummies' net
-    if type(cell).__name__ == "CmimArray":
-        return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
-    return DOCUMENTED_PORTS[type(cell).__name__]
 
 
 def instances(text: str) -> list[list[str]]:
