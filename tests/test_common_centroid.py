@@ -107,6 +107,7 @@ FAILING = {
     "edge_unit_of_b": [
         "centroid of B is 11.463 um (1.581 steps) off the array centre at (10.875, 10.875) um "
         "(dx +10.875, dy +3.625 um)",
+        "unit at (14.500, 14.500) um (column 2, row 2) is a dummy, the placement puts B there",
         "edge site column 3, row 2 at (21.750, 14.500) um holds a unit of B, not a dummy",
     ],
     "edge_unit_half_tied": [
@@ -127,8 +128,13 @@ FAILING = {
         "unit at (18.450, 14.500) um (column 3, row 2) is 3.300 um from its site on the 7.25 um grid",
         "edge site column 3, row 2 at (21.750, 14.500) um holds 2 units",
     ],
+    "swapped_c_d": [
+        "unit at (7.250, 14.500) um (column 1, row 2) is D, the placement puts C there",
+        "unit at (21.750, 14.500) um (column 3, row 2) is C, the placement puts D there",
+    ],
     "wrong_count": [
         "A has 5 units, the description 4",
+        "unit at (14.500, 7.250) um (column 2, row 1) stands where the placement leaves a gap",
     ],
     "floating_bottom_plate": [
         "A has 3 units, the description 4",

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..description import DUMMY, CmimArray, DescriptionError, load
+from ..description import DUMMY, GAP, CmimArray, DescriptionError, load
 from . import LAYERS, TEXT
 
 PASSED, FAILED, CANT_RUN = 0, 1, 2
@@ -237,6 +237,8 @@ def judge(array: CmimArray, units: list[Unit]) -> Result:
                         f"(dx {float(offset.dx):+.3f}, dy {float(offset.dy):+.3f} um)")
     failures += count_failures + plate_failures
 
+    failures += map_failures(array, units, last_column, last_row, where)
+
     # the dummy ring
     for row in range(last_row, -1, -1):
         for column in range(last_column + 1):
@@ -256,6 +258,36 @@ def judge(array: CmimArray, units: list[Unit]) -> Result:
                 failures.append(f"{site} holds a unit of {held[0].role}, not a dummy")
 
     return Result(array.name, units, centre, offsets, failures)
+
+
+def map_failures(array: CmimArray, units: list[Unit], last_column: int, last_row: int, where) -> list[str]:
+    """Inner units whose terminal differs from the site the description's placement gives them.
+
+    The edge sites are judged with the dummy ring."""
+    columns, rows = len(array.placement[0]), len(array.placement)
+    if (last_column + 1, last_row + 1) != (columns, rows):
+        return [f"the units span {last_column + 1} columns and {last_row + 1} rows, the placement {columns} and {rows}"]
+    wanted = {(column, row): character for column, row, character in array.sites()}
+    failures = []
+    held = {}
+    def inner(column: int, row: int) -> bool:
+        return 0 < column < last_column and 0 < row < last_row
+
+    for unit in units:
+        held.setdefault((unit.column, unit.row), []).append(unit)
+        if not inner(unit.column, unit.row):
+            continue
+        character = wanted[(unit.column, unit.row)]
+        if character == GAP:
+            failures.append(f"unit at {where(unit)} stands where the placement leaves a gap")
+        elif unit.role is not None and unit.role != character:
+            failures.append(f"unit at {where(unit)} is {'a dummy' if unit.role == DUMMY else unit.role}, "
+                            f"the placement puts {'a dummy' if character == DUMMY else character} there")
+    for (column, row), character in sorted(wanted.items()):
+        if inner(column, row) and character != GAP and (column, row) not in held:
+            failures.append(f"site column {column}, row {row} holds no unit, the placement puts "
+                            f"{'a dummy' if character == DUMMY else character} there")
+    return failures
 
 
 def check(gds: str | Path, description: str | Path) -> Result:
