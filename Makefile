@@ -8,7 +8,7 @@ CONFIGS := signoff/primitives.toml
 
 DESCRIPTIONS := $(sort $(wildcard cells/primitives/*.py))
 CELLS := $(notdir $(DESCRIPTIONS:.py=))
-LIBRARY := $(wildcard dendrite/*.py dendrite/templates/*.j2)
+LIBRARY := $(wildcard dendrite/*.py dendrite/*/*.py dendrite/templates/*.j2)
 
 # the geometric checks pick rings and arrays by name, which a test holds to the descriptions
 RINGS := $(filter %_ring,$(CELLS))

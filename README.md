@@ -58,18 +58,21 @@ Two geometric checks in KLayout Python read a built GDS and the cell's descripti
 | Command | Proves | Exit |
 |---|---|---|
 | `python -m dendrite.checks.ring_closure GDS DESCRIPTION ...` | Activ, the contact row and Metal1 each form one closed loop around the inner box, nothing of them reaches into it, each port's labels are on one net (through Activ, Cont, Metal1, Via1 and Metal2), and the crossing is apart from the ring | 0 closed, 1 open or shorted, 3 can't run |
-| `python -m dendrite.checks.common_centroid GDS DESCRIPTION ...` | every unit's plates are on its terminal and TOP (or both on VSS for a dummy), each terminal has its unit count, each terminal's centroid is within one pitch of the array centre, and every edge site holds a dummy | 0 pass, 1 fail, 2 can't run |
+| `python -m dendrite.checks.common_centroid GDS DESCRIPTION ...` | every unit's plates are on its terminal and TOP (or both on VSS for a dummy), each terminal has its unit count, each terminal's centroid is within one pitch of the array centre, every edge site holds a dummy, and every inner unit stands on the site that the placement gives its terminal | 0 pass, 1 fail, 2 can't run |
 
 A missing or garbled GDS, a missing cell or layer, or a description of the wrong kind can't be checked, and fails. The contacts of a ring count as a closed row when they merge after growing by half of 0.22 um, which is more than the widest space the writer draws (0.215 um) and less than half the gap a missing contact leaves (0.52 um).
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make`, and expects to fail one check.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with `make`, and expects to fail one check, or to make one of our own checks fail with the words given.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | comparator_pmos_missized | the comparator pmos widened from 0.50 to 2.00 um | spec:comparator_switching_point |
 | strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
+| cmim_pitch_cut | the array writer places units 0.05 um inside the pitch, so the bottom plates are 0.2 um apart | drc (M5.b) |
+| cmim_placement_mirrored | the array writer reads each row of the placement from the east | the common-centroid check (`the placement puts`) |
+| ring_loop_gap | the east side of every ring loop starts one grid step above the south side | the ring-closure check (`ring open`) |
 
 ## Layout of the repository
 
