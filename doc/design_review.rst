@@ -149,3 +149,37 @@ The threshold shift at VIN is the gate shift times (3C + Cp)/(2C). The run print
      - 55.4 mV (0.37 LSB)
 
 This stand-in does not show a large drift. The 200 mV that the case assumes is not reached in 100 us from either start, and at 100 us the worst threshold shift is 0.37 LSB, so a 5 kHz clock would not give a wrong code here. The gate at VM moves almost linearly between 10 and 100 us, and at that rate it would take about 270 us to move a full LSB at VIN (an extrapolation, not a run). The circuit has no layout parasitics, and the kit's cap_cmim has no leakage term. Case 2 therefore holds only as far as these figures show. The plan still bounds no CLK-high time and no bench checks one, so the rule and the pending rows stay.
+
+Findings of the third review
+============================
+
+The third review read the plan after the block cells, the channel router and the clock phases were added. Two of its findings concern the capacitor arrays and guard rings, which are now drawn as primitives. The others wait for the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 32 35
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Status
+   * - T1
+     - The raw Neuron.1 output is read by two encoder gates at thresholds about 43 mV apart, which leaves a band of code 0 or 3 at t2.
+     - Each Neuron output gets its own four-inverter chain.
+     - Not built. ``unbuilt:adc3:cell/encoder``
+   * - T2
+     - A substrate ring closed on Metal1 and tied to VSS cuts the stage inside it off from VDD.
+     - The ring leaf carries VDD across its loop on Metal2.
+     - Built in substrate_ring (and VSS across nwell_ring), with a Metal1 pad and Via1 on each side of the loop. The ring-closure check passes the Metal2 crossing, and its cases fail a crossing drawn on Metal1 through the loop, a Via1 from the crossing onto the loop, and a cut in the crossing's Metal2. signoff's lvs can't judge the ring, which has no device, so ``primitives:lvs:substrate_ring`` and ``primitives:lvs:nwell_ring`` stand as ``tool:`` rows.
+   * - T3
+     - The falling edge orders only latch and reset, so returning inputs kick held gates past the rails, or A2 races the latch.
+     - Latch closes, then samplers and reference return, then reset.
+     - Not built. ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``
+   * - T4
+     - About 145 transistors and the long-high ramps do not fit CI in 60 minutes on 2 cores.
+     - Long-high checks in windows, simulated time counted by a test, the budget redone from the first extracted ramp.
+     - Not built. ``unbuilt:adc3:bench/ramp`` and ``unbuilt:adc3:bench/drift``
+   * - T5
+     - A TopMetal1 strap across a dummy unit takes the floating-gate parasitic over the 2.5 fF budget.
+     - The gate's via stack comes down in a gap of the array beside its units.
+     - Built in both arrays. TOP leaves through a via stack in a gap to a Metal1 pin, and its TopMetal1 joins only neighbouring top plates of its own units (a test holds that no strap joins a terminal's unit to a dummy). The extracted arrays alone still give TOP 4.13 fF (cmim_array_2_1) and 7.91 fF (cmim_array_4_1_1_1) to the dummies and the substrate, from the top plates beside the dummy ring, in the ``cmim_array_ratio`` bench of ``signoff/primitives.toml``. So the 2.5 fF budget is not met by the arrays as drawn, and the stages must be sized on the extracted parasitic.
