@@ -174,6 +174,22 @@ def test_mim_across_two_plates_fails(tmp_path):
     assert "A has 0 units, the description 2" in result.failures
 
 
+@pytest.mark.parametrize("shift, off", [(1.81, False), (1.815, True)], ids=["inside", "past"])
+def test_off_site_limit_is_a_quarter_of_the_pitch(shift, off, tmp_path):
+    # a quarter of 7.25 um is 1.8125 um, which falls between the two shifts on the 5 nm grid
+    gds, description = drawn("good_2_1", tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("cmim_case_2_1")
+    shapes = cell.shapes(layout.layer(*LAYERS["MIM"]))
+    (shape,) = shapes.each_touching(db.DBox(PITCH - 0.1, 2 * PITCH - 0.1, PITCH + 0.1, 2 * PITCH + 0.1))
+    shape.transform(db.DTrans(db.DVector(0, -shift)))
+    layout.write(str(gds))
+    result = check(gds, description)
+    message = f"unit at (7.250, {2 * PITCH - shift:.3f}) um (column 1, row 2) is {shift:.3f} um from its site"
+    assert any(failure.startswith(message) for failure in result.failures) == off, result.failures
+
+
 def test_unit_moved_off_its_site_fails(tmp_path):
     # the A unit at column 1, row 2 moved 2 um south, past a quarter of the pitch
     gds, description = drawn("good_2_1", tmp_path)

@@ -226,12 +226,30 @@ def test_one_grid_cut_anywhere_opens_the_loop(ring, layer, side, place, built_ri
 
 
 @pytest.mark.parametrize("ring", RINGS)
+@pytest.mark.parametrize("past, closed", [(0.0, True), (0.005, False)], ids=["at_the_space", "one_step_past"])
+def test_contact_space_just_past_the_limit_opens_the_row(ring, past, closed, built_rings):
+    description = ROOT / "cells" / "primitives" / f"{ring}.py"
+    check = ring_closure.RingCheck(ring_closure.read_layout(built_rings[ring]), ring_closure.read_ring(description))
+    contacts = list(check.shapes["Cont"].each())
+    south = sorted((contact for contact in contacts if contact.bbox().bottom == min(c.bbox().bottom for c in contacts)),
+                   key=lambda contact: contact.bbox().left)
+    west, moved = south[len(south) // 2 - 1], south[len(south) // 2]
+
+    # the middle contact of the south row slid east until its space to the west neighbour is the one wanted
+    wanted = round((ring_closure.CONT_SPACE_UM + past) / check.dbu)
+    shift = wanted - (moved.bbox().left - west.bbox().right)
+    assert shift > 0
+    check.shapes["Cont"] = (check.shapes["Cont"] - db.Region(moved)) + db.Region(moved.moved(shift, 0))
+    assert check.closed("Cont") == closed
+
+
+@pytest.mark.parametrize("ring", RINGS)
 def test_each_missing_contact_opens_the_row(ring, built_rings):
     description = ROOT / "cells" / "primitives" / f"{ring}.py"
     check = ring_closure.RingCheck(ring_closure.read_layout(built_rings[ring]), ring_closure.read_ring(description))
     contacts = check.shapes["Cont"]
     (loop,) = ring_closure.loops(check.loop_shapes("Cont"), check.inner)
-    # contacts off the row (the diode's under the outer pad) are left in place
+    # only the contacts of the row
     row = contacts.interacting(db.Region(loop))
     assert row.count() >= 4 * 30
     kept = []
