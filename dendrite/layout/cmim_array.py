@@ -14,7 +14,7 @@ VIA = 40               # Via1 to Via4 cut of 0.19 um, which Magic cuts from a 0.
 VIA_PAD = 80           # Metal1 to Metal4 pad around a via, 0.16 um2 (Mn.d)
 TOP_VIA = 168          # TopVia1 of 0.42 um, which Magic cuts from a 0.84 um square only
 GAP_PAD = 330          # TopMetal1 pad where TOP leaves the array
-GAP_M5 = 240           # Metal5 under it, TV1.c
+GAP_M5 = 240           # Metal5 under it, clear of the TopVia1 by TV1.c
 STRIP = 60             # Metal4 strip from a bottom plate to its bus
 # strip places across a column, clear of the via stack at the centre of a gap
 SLOTS = (-500, -300, 300, 500)
@@ -119,7 +119,7 @@ def _joined(sites: dict[tuple[int, int], str], pairs) -> None:
 def _stack(drawing: Drawing, x: int, y: int) -> None:
     """TopMetal1 down to a Metal1 pad at one place, where TOP leaves the array."""
     drawing.add("metal6", _square(x, y, GAP_PAD // 2))
-    drawing.add("metal5", _square(x, y, GAP_M5))
+    drawing.add("metal5", _square(x, y, GAP_M5 // 2))
     drawing.add("via5", _square(x, y, TOP_VIA // 2))
     for metal in ("metal1", "metal2", "metal3", "metal4"):
         drawing.add(metal, _square(x, y, VIA_PAD // 2))
