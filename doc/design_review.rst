@@ -182,4 +182,4 @@ The third review read the plan after the block cells, the channel router and the
    * - T5
      - A TopMetal1 strap across a dummy unit takes the floating-gate parasitic over the 2.5 fF budget.
      - The gate's via stack comes down in a gap of the array beside its units.
-     - Built in both arrays. TOP leaves through a via stack in a gap to a Metal1 pin, and its TopMetal1 joins only neighbouring top plates of its own units (a test holds that no strap joins a terminal's unit to a dummy). The extracted arrays alone still give TOP 4.13 fF (cmim_array_2_1) and 7.91 fF (cmim_array_4_1_1_1) to the dummies and the substrate, from the top plates beside the dummy ring, in the ``cmim_array_ratio`` bench of the ``signoff/primitives.toml`` run in ``.ci/run`` at commit e642c8b. So the 2.5 fF budget is not met by the arrays as drawn, and the stages must be sized on the extracted parasitic.
+     - Built in both arrays. TOP leaves through a via stack in a gap to a Metal1 pin, and its TopMetal1 joins only neighbouring top plates of its own units (a test holds that no strap joins a terminal's unit to a dummy). The extracted arrays alone still give TOP 4.04 fF (cmim_array_2_1) and 7.83 fF (cmim_array_4_1_1_1) to the dummies and the substrate, from the top plates beside the dummy ring, in the ``cmim_array_ratio`` bench of the ``signoff/primitives.toml`` run in ``.ci/run`` at commit 60bae25. So the 2.5 fF budget is not met by the arrays as drawn, and the stages must be sized on the extracted parasitic.

@@ -111,10 +111,10 @@ A capacitor array places one kit cap_cmim unit (5.8 um, 51.4 fF at tt) on each s
 
 | Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
 |---|---|---|---|---|---|
-| cmim_array_2_1 | 104.27 | 52.04 | +0.19% | +0.21% (ff_cold) | 4.13 |
-| cmim_array_4_1_1_1 | 208.19 | 52.16 | −0.22% (B) | −0.24% (ff_cold) | 7.91 |
+| cmim_array_2_1 | 104.21 | 52.04 | +0.13% | +0.14% (ff_cold) | 4.04 |
+| cmim_array_4_1_1_1 | 208.14 | 52.14 | −0.21% (B) | −0.23% (ff_cold) | 7.83 |
 
-These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays in the `signoff run signoff/primitives.toml` of `.ci/run` at commit e642c8b. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.13 fF of cmim_array_2_1, Magic's extraction in that run puts 3.38 fF on VSS and 0.76 fF on the substrate (5.74 fF and 2.17 fF of the 7.91 fF of cmim_array_4_1_1_1). The floating-gate stages must therefore take the parasitic from the extracted netlist.
+These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.12 fF of the 7.83 fF of cmim_array_4_1_1_1). The floating-gate stages must therefore take the parasitic from the extracted netlist.
 
 A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
 
