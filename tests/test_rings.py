@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from dendrite import DescriptionError, load, magic
+from dendrite.checks.ring_closure import CONT_SPACE_UM
 from dendrite.layout import ring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +39,8 @@ ACTIV, CONT, METAL1, PSD, NWELL, VIA1, METAL2 = (1, 0), (6, 0), (8, 0), (14, 0),
 METAL1_TEXT = (8, 25)
 SHAPES = [ACTIV, CONT, METAL1, PSD, NWELL, VIA1, METAL2]
 
-# contacts of the row may stand at most this far apart, in um
-CONTACT_GAP = 0.2
+# contacts of the row may stand at most as far apart as the ring-closure check allows, in um
+CONTACT_GAP = CONT_SPACE_UM
 
 
 def inner_box(cell) -> db.Box:
