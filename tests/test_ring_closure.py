@@ -9,7 +9,7 @@ import pytest
 
 from dendrite import NwellRing, SubstrateRing, magic
 from dendrite.layout import ring as ring_writer
-from dendrite.checks import LAYERS, ring_closure
+from dendrite.checks import LAYERS, TEXT, ring_closure
 from dendrite.checks.ring_closure import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,8 +20,8 @@ CASE_NAMES = sorted(path.stem for path in CASES.glob("*.toml"))
 # a printed place must lie within one contact pitch of the edit, the largest pitch of the built rings
 PITCH_UM = 0.35
 
-FAILURE = re.compile(r"(\w+): (Activ|Cont|Metal1): (\w+ open|ring reaches into the inner box|ring shorted to \w+) "
-                     r"at (-?\d+\.\d{3}), (-?\d+\.\d{3})")
+FAILURE = re.compile(r"(\w+): (Activ|Cont|Metal1|Metal2): (\w+ open|\w+ on no metal|\w+ not on the ring|loop apart from \w+|"
+                     r"ring reaches into the inner box|ring shorted to \w+) at (-?\d+\.\d{3}), (-?\d+\.\d{3})")
 
 
 @pytest.fixture(scope="session")
@@ -51,7 +51,8 @@ def box_of(values, dbu: float) -> db.Box:
 
 
 def edit(source: Path, case: dict, out: Path) -> db.DBox | None:
-    """Apply the case's cuts, removals and additions to the ring, and return the box in um of what they changed."""
+    """Apply the case's cuts, removals, additions and label moves to the ring, and return the box in um of what
+    they changed (the moved labels' new places)."""
     layout = db.Layout()
     layout.read(str(source))
     cell = layout.cell(case["ring"])
@@ -84,8 +85,24 @@ def edit(source: Path, case: dict, out: Path) -> db.DBox | None:
         cell.shapes(layout.layer(*LAYERS[add["layer"]])).insert(box)
         if add["layer"] in ring_closure.LOOP_LAYERS:
             added.insert(box)
+
+    # labels by name, or the one at a place, on any text layer
+    moved = db.Region()
+    for move in case.get("move", []):
+        shift = db.Trans(db.Vector(round(move["by"][0] / dbu), round(move["by"][1] / dbu)))
+        at = None if "at" not in move else db.Point(round(move["at"][0] / dbu), round(move["at"][1] / dbu))
+        found = [shape for metal in TEXT.values() if layout.find_layer(*metal) is not None
+                 for shape in cell.shapes(layout.find_layer(*metal)).each()
+                 if shape.is_text() and shape.text_string == move["label"]
+                 and (at is None or shape.text.position() == at)]
+        assert len(found) == move.get("count", 1), f"move {move} finds {len(found)} labels"
+        for shape in found:
+            shape.transform(shift)
+            moved.insert(db.Box(shape.text.position(), shape.text.position()).enlarged(1, 1))
+
     if changed.is_empty():
         changed = added
+    changed += moved
 
     layout.write(str(out))
     return None if changed.is_empty() else changed.bbox().to_dtype(dbu)
@@ -285,7 +302,8 @@ def test_command_passes_both_rings_with_a_line_each(built_rings):
 def test_command_prints_every_failure(built_rings, tmp_path):
     arguments = []
     expected = []
-    for name in ("activ_gap_north", "metal1_gap_east", "cont_one_missing"):
+    for name in ("activ_gap_north", "metal1_gap_east", "cont_one_missing", "label_vss_east", "label_vss_inner",
+                 "label_vdd_east_nwell"):
         folder = tmp_path / name
         folder.mkdir()
         gds, description, _ = case_files(name, built_rings, folder)

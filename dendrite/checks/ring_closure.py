@@ -159,27 +159,65 @@ class RingCheck:
         return self.failure(layer, "ring open", gap_places(self.loop_shapes(layer), self.inner, self.grid))
 
     def ports(self) -> list[str]:
-        """Each port's labels on one net, and the ring's net apart from the crossing's.
+        """Every label on metal, the ring's own port on the net of the Metal1 loop with every closed Activ and
+        Metal1 loop on that net, and each other port's labels on one net apart from it.
 
         signoff's lvs can't judge a cell with no device, so this is what stands in for it on a ring.
         Nets run through Activ, Cont, Metal1, Via1 and Metal2."""
-        nets = self.nets()
+        extractor, layers = self.extract()
+        labels = self.labels(extractor, layers)
+        own = self.ring.ports[0]
         failures = []
+
+        # labels on no metal
+        for name in sorted({name for name, *_ in labels}):
+            for metal in ("Metal1", "Metal2"):
+                failures += self.failure(metal, f"{name} on no metal",
+                                         [place for label, layer, place, net in labels
+                                          if label == name and layer == metal and net is None])
         for port in self.ring.ports:
-            found = [(place, net) for name, place, net in nets if name == port]
-            if not found:
+            if not any(name == port for name, *_ in labels):
                 failures.append(f"{self.ring.name}: {port}: no label on Metal1 or Metal2")
-            elif len({net for _, net in found}) > 1:
-                failures += self.failure("Metal1", f"{port} open",
-                                         [place for place, net in found if net != found[0][1]])
-        own = {net for name, _, net in nets if name == self.ring.ports[0]}
-        for name in sorted({name for name, *_ in nets} - {self.ring.ports[0]}):
-            places = [place for label, place, net in nets if label == name and net in own]
+        on_metal = [(name, layer, place, net) for name, layer, place, net in labels if net is not None]
+
+        # An open Metal1 loop already fails the ring, and it has no one net to hold the own port to. The own
+        # port's labels are then only held to one net among themselves, and a short is judged against that net.
+        metal_loops = self.loop_nets(extractor, layers, "Metal1")
+        ring_nets = {net for net, _ in metal_loops}
+        if ring_nets:
+            places = {}
+            for name, layer, place, net in on_metal:
+                if name == own and net not in ring_nets:
+                    places.setdefault(layer, []).append(place)
+            for layer, found in sorted(places.items()):
+                failures += self.failure(layer, f"{own} not on the ring", found)
+            on_metal = [label for label in on_metal if label[0] != own or label[3] in ring_nets]
+        else:
+            ring_nets = {net for name, _, _, net in on_metal if name == own}
+
+        # each port on one net
+        for port in self.ring.ports:
+            found = [(layer, place, net) for name, layer, place, net in on_metal if name == port]
+            if not found:
+                continue
+            for layer in ("Metal1", "Metal2"):
+                failures += self.failure(layer, f"{port} open", [place for metal, place, net in found
+                                                                 if metal == layer and net != found[0][2]])
+
+        # every loop on the own port's net
+        own_nets = {net for name, _, _, net in on_metal if name == own and net in ring_nets}
+        if len(own_nets) == 1 and metal_loops:
+            for layer, found in (("Metal1", metal_loops), ("Activ", self.loop_nets(extractor, layers, "Activ"))):
+                failures += self.failure(layer, f"loop apart from {own}",
+                                         [place for net, place in found if net not in own_nets])
+
+        # every other label apart from the ring
+        for name in sorted({name for name, *_ in on_metal} - {own}):
+            places = [place for label, _, place, net in on_metal if label == name and net in ring_nets]
             failures += self.failure("Metal1", f"ring shorted to {name}", places)
         return failures
 
-    def nets(self) -> list[tuple[str, db.Point, int]]:
-        """(label, place, net) of every label on Metal1 or Metal2; a label on no metal has net -1."""
+    def extract(self) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
         layout = self.layout
         extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.cell, []))
         layers = {}
@@ -190,16 +228,34 @@ class RingCheck:
         for first, second in (("Activ", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2")):
             extractor.connect(layers[first], layers[second])
         extractor.extract_netlist()
+        return extractor, layers
 
+    def labels(self, extractor: db.LayoutToNetlist, layers: dict) -> list[tuple[str, str, db.Point, int | None]]:
+        """(label, metal, place, net) of every label on the Metal1 and Metal2 text layers, with no net on no metal."""
         out = []
         for metal in ("Metal1", "Metal2"):
-            index = layout.find_layer(*TEXT[metal])
+            index = self.layout.find_layer(*TEXT[metal])
             if index is None:
                 continue
             for text in db.Texts(self.cell.begin_shapes_rec(index)).each():
                 net = extractor.probe_net(layers[metal], text.position())
-                out.append((text.string, text.position(), -1 if net is None else net.cluster_id))
+                out.append((text.string, metal, text.position(), None if net is None else net.cluster_id))
         return out
+
+    def loop_nets(self, extractor: db.LayoutToNetlist, layers: dict, layer: str) -> list[tuple[int, db.Point]]:
+        """Net and a point inside of each closed loop of a layer, none when the loop is open."""
+        found = []
+        for loop in loops(self.shapes[layer], self.inner):
+            # the bbox centre of a loop lies in its hole, so the probe goes into its largest trapezoid
+            piece = max(loop.decompose_trapezoids(), key=lambda part: part.area())
+            points = list(piece.each_point())
+            inside = db.Point(round(sum(point.x for point in points) / len(points)),
+                              round(sum(point.y for point in points) / len(points)))
+            net = extractor.probe_net(layers[layer], inside)
+            if net is None:
+                raise CheckError(f"{self.ring.name}: {layer}: no net found inside the loop at {self.where(inside)}")
+            found.append((net.cluster_id, inside))
+        return found
 
     def failures(self) -> list[str]:
         out = []
