@@ -167,9 +167,14 @@ def stand_ins(folder: Path, array_2_1: str, array_4_1_1_1: str) -> list[Path]:
             stand_in(folder, "cmim_array_4_1_1_1", "TOP A B C D VSS", array_4_1_1_1)]
 
 
-def plain_4_1_1_1(b_side: float = 5.8, d_side: float = 5.8) -> str:
+def plain_4_1_1_1(b_side: float = 5.8, d_side: float = 5.8, c_side: float = 5.8) -> str:
     return "\n".join([units("TOP", "A", 4, 0), units("TOP", "B", 1, 4, b_side),
-                      units("TOP", "C", 1, 5), units("TOP", "D", 1, 6, d_side)])
+                      units("TOP", "C", 1, 5, c_side), units("TOP", "D", 1, 6, d_side)])
+
+
+def error_by_hand(side: float) -> float:
+    """Ratio error in percent of four 5.8 um units against one unit of the given side."""
+    return 100 * (1e15 * unit_capacitance_by_hand() / (1e15 * unit_capacitance_by_hand(side)) - 1)
 
 
 def test_ratio_bench_reads_a_wrong_count_and_swapped_terminals(tmp_path):
@@ -189,6 +194,34 @@ def test_ratio_bench_names_the_worst_terminal_in_both_orders(tmp_path, b_side, d
     assert figures[f"array_4_1_1_1_{worst}_error_pct"] == pytest.approx(expected, abs=0.02)
     assert figures["array_4_1_1_1_ratio_error_pct"] == pytest.approx(expected, abs=0.02)
     assert expected < -3
+
+
+# A smaller unit reads a positive error and a larger one a negative error, so the worst is the largest in size
+# whatever its sign, and C is read as well as B and D.
+SIGNED = [
+    ({"b": 5.65, "c": 5.8, "d": 5.9}, "b"),
+    ({"b": 5.9, "c": 5.8, "d": 5.65}, "d"),
+    ({"b": 5.95, "c": 5.8, "d": 5.7}, "b"),
+    ({"b": 5.7, "c": 5.8, "d": 5.95}, "d"),
+    ({"b": 5.9, "c": 5.65, "d": 5.95}, "c"),
+    ({"b": 5.7, "c": 5.95, "d": 5.75}, "c"),
+]
+
+
+@pytest.mark.parametrize("sides, worst", SIGNED, ids=[f"{worst}_worst_{index}" for index, (_, worst) in enumerate(SIGNED)])
+def test_ratio_bench_picks_the_largest_error_of_either_sign(tmp_path, sides, worst):
+    cells = stand_ins(tmp_path, units("TOP", "A", 2, 0) + "\n" + units("TOP", "B", 1, 2),
+                      plain_4_1_1_1(sides["b"], sides["d"], sides["c"]))
+    figures = run_ratio(cells, tmp_path)
+    expected = {terminal: error_by_hand(side) for terminal, side in sides.items()}
+    for terminal, error in expected.items():
+        assert figures[f"array_4_1_1_1_{terminal}_error_pct"] == pytest.approx(error, abs=0.02)
+    assert max(expected, key=lambda terminal: abs(expected[terminal])) == worst
+    assert figures["array_4_1_1_1_ratio_error_pct"] == pytest.approx(expected[worst], abs=0.02)
+
+    # the other terminals' errors differ from the worst by more than the tolerance, in size or in sign
+    others = [error for terminal, error in expected.items() if terminal != worst]
+    assert all(abs(abs(expected[worst]) - abs(error)) > 1 or error * expected[worst] < 0 for error in others)
 
 
 def test_ratio_bench_fails_without_the_arrays(tmp_path):
