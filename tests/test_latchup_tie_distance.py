@@ -132,6 +132,31 @@ def test_circle_lies_inside_and_close_to_the_true_circle():
     assert (radius - reach.min()) * latchup.FINE_UM < 0.00032
 
 
+def test_deck_octagon_reach():
+    # the deck's LU.b growth: 40 sizings of 0.5 um with an octagon limit (mode 1), here on a 2 um tie on the 1 nm grid
+    grown = db.Region(db.Box(0, 0, 2000, 2000))
+    for _ in range(40):
+        grown = grown.sized(500, 1)
+    (octagon,) = grown.each()
+    corner = [(point.x - 2000, point.y - 2000) for point in octagon.each_point_hull() if point.x > 2000 and point.y > 2000]
+    assert len(corner) == 2
+
+    # vertices beyond the tie's north-east corner, and the 45 degree edge between them
+    (x1, y1), (x2, y2) = sorted(corner)
+    vertex = max(math.hypot(x, y) for x, y in corner) / 1000
+    edge = abs(x1 * y2 - x2 * y1) / math.hypot(x2 - x1, y2 - y1) / 1000
+    assert vertex == pytest.approx(21.661, abs=0.0005)
+    assert edge == pytest.approx(20.025, abs=0.0005)
+    assert math.degrees(math.atan2(min(x1, y1), max(x1, y1))) == pytest.approx(22.5, abs=0.5)
+
+    # the octagon_corner island's far corner lies inside the growth, so the deck passes it
+    case = read_case("octagon_corner")
+    left, bottom, right, top = case["shape"][-1]["box"]
+    assert grown.interacting(db.Region(db.Box(round(right * 1000) - 1, round(top * 1000) - 1,
+                                              round(right * 1000), round(top * 1000)))).count() == 1
+    assert math.hypot(right - 2.0, top - 2.0) == pytest.approx(case["worst_um"], abs=0.0005)
+
+
 def test_grown_ring_keeps_its_hole():
     # a 60 um ring, 2 um wide, on the 1 nm grid: its 56 um hole shrinks to 16 um at 20 um and closes at 28 um
     ring = db.Region(db.Box(0, 0, 60000, 60000)) - db.Region(db.Box(2000, 2000, 58000, 58000))

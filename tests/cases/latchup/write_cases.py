@@ -36,6 +36,14 @@ def nwell(left, bottom, right, top):
     return [("NWell", (left, bottom, right, top))]
 
 
+def nsd_block(left, bottom, right, top):
+    return [("nSDblock", (left, bottom, right, top))]
+
+
+def pwell_block(left, bottom, right, top):
+    return [("PWellblock", (left, bottom, right, top))]
+
+
 def ring(left, bottom, right, top, width):
     """A ptap ring drawn as four boxes, which merge into one polygon with a hole."""
     return (tie(left, bottom, right, bottom + width) + tie(left, top - width, right, top)
@@ -105,6 +113,18 @@ CASES = {
                                 TIE + island(24.0, 0.85) + nwell(25.0, -1.0, 29.0, 3.0) + tie(25.5, 0.5, 26.5, 1.5),
                                 [22.3], [[24.3, 1.0]]),
     "no_tie": no_tie("an N+ island and no tie in the cell", island(0.0, 0.0), [[0.15, 0.15]]),
+
+    # blocks that take Activ out of N+ or out of the p-well, each far island 38.3 um from the tie
+    "nsd_block_far": met("an Activ island under nSD block 38.3 um from the tie, beside an N+ island 18 um from it",
+                         TIE + island(19.7, 0.85) + island(40.0, 0.85) + nsd_block(39.5, 0.35, 40.8, 1.65),
+                         farthest=18.0),
+    "pwell_block_nplus": met("an N+ island under PWell block 38.3 um from the tie, beside one 16 um from it",
+                             TIE + island(17.7, 0.85) + island(40.0, 0.85) + pwell_block(39.5, 0.35, 40.8, 1.65),
+                             farthest=16.0),
+    "pwell_block_tie": violated("an N+ island 5 um from p+ Activ under PWell block and 23 um from the only tie",
+                                TIE + island(24.7, 0.85) + tie(30.0, 0.0, 32.0, 2.0)
+                                + pwell_block(29.5, -0.5, 32.5, 2.5),
+                                [23.0], [[25.0, 1.0]]),
 
     # a ring of ptap, 60 um square and 2 um wide, with the island in its hole
     "ring_inside": met("an N+ island 19 um from the inner edge of a ptap ring", ring(0.0, 0.0, 60.0, 60.0, 2.0)

@@ -23,7 +23,7 @@ RULES = {
 # shield the gap, so it marks nothing there.
 BOTH_WIDE = "both lines are wide, and the deck marks no gap between two wide lines"
 DECK_DIFFERS = {name: ([], BOTH_WIDE) for name in ("m1e_both_wide", "m1f_both_wide", "m2e_both_wide", "m2f_both_wide",
-                                                   "tm2br_both_wide")}
+                                                   "m5e_both_wide", "tm2br_both_wide")}
 
 
 @dataclass(frozen=True)
@@ -143,6 +143,13 @@ def special_cases(values) -> dict[str, dict]:
                 "shape": [box(family.layer, 0.0, 0.0, family.width, family.run),
                           box(family.layer, family.width + family.space, 0.0, 2 * family.width + family.space, family.run)],
             }
+
+    # the bottom plates of the planted fault cmim_plate_space_cut, too narrow for M5.f
+    cases["m5e_both_wide"] = {
+        "about": "Two 7 um square Metal5 plates 0.235 um apart, as in the planted fault cmim_plate_space_cut",
+        "violations": broken("Metal5", 7.0, 0.235, 7.0, (7.1175, 3.5), values),
+        "shape": [box("Metal5", 0.0, 0.0, 7.0, 7.0), box("Metal5", 7.235, 0.0, 14.235, 7.0)],
+    }
 
     shapes, found = pair("Metal1", 0.2, 10.5, 0.215, 12.0, 1.0, values)
     cases["m1ef_both_broken"] = {
