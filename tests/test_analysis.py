@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -206,9 +207,42 @@ def test_size_missing_from_table_raises():
         read_table(CASES / "good.csv").law(cell.pmos, cell.vm)
 
 
-def test_table_covers_every_inverter():
+def square_law_by_hand(table, cell) -> float:
+    """VM = (VDD - |Vtp| + Vtn sqrt(Kn/Kp)) / (1 + sqrt(Kn/Kp)), from the table's rows of the cell's own devices."""
+    rows = {}
+    for mos in (cell.nmos, cell.pmos):
+        fit = table.laws[(mos.device, round(mos.finger_w, 3), round(mos.l, 3), round(cell.vm, 3))]
+        rows[mos.device] = (fit.vt, fit.kprime * mos.fingers * mos.finger_w / mos.l)
+    (vtn, kn), (vtp, kp) = rows["sg13_lv_nmos"], rows["sg13_lv_pmos"]
+    ratio = math.sqrt(kn / kp)
+    return (1.2 - vtp + vtn * ratio) / (1 + ratio)
+
+
+@pytest.mark.parametrize("name", INVERTERS)
+def test_table_estimate_is_the_square_law_of_its_own_fits(name):
+    cell = load(ROOT / "cells" / "primitives" / f"{name}.py")
     table = read_table()
-    for name in INVERTERS:
-        estimate = table.estimate(load(ROOT / "cells" / "primitives" / f"{name}.py"))
-        assert math.isfinite(estimate)
+    estimate = table.estimate(cell)
+    assert estimate == pytest.approx(square_law_by_hand(table, cell), abs=1e-9)
+
+    swept = simulated_switching_point(ROOT / "build" / "spice" / f"{name}.spice", name)
+    assert abs(estimate - swept) <= TOLERANCE_V, f"estimate {estimate:.4f} V, DC sweep {swept:.4f} V"
+
+
+def test_vm_command_prints_the_estimate_and_the_sweep(capsys):
+    descriptions = [str(ROOT / "cells" / "primitives" / f"{name}.py") for name in INVERTERS]
+    assert analysis.main(["vm", *descriptions, "--build", str(ROOT / "build")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(INVERTERS)
+
+    table = read_table()
+    pattern = re.compile(r"(\w+): estimate (\d+\.\d) mV, DC sweep (\d+\.\d) mV, difference ([+-]\d+\.\d) mV")
+    for line, name in zip(lines, INVERTERS):
+        match = pattern.fullmatch(line)
+        assert match and match[1] == name, line
+        estimate, swept, difference = float(match[2]), float(match[3]), float(match[4])
+        by_hand = 1000 * square_law_by_hand(table, load(ROOT / "cells" / "primitives" / f"{name}.py"))
+        assert estimate == pytest.approx(by_hand, abs=0.05)
+        assert difference == pytest.approx(estimate - swept, abs=0.15)
+        assert abs(difference) <= 1000 * TOLERANCE_V
 
