@@ -57,14 +57,14 @@ Four geometric checks in KLayout Python read built GDS files. The ring-closure a
 
 | Command | Proves | Exit |
 |---|---|---|
-| `python -m dendrite.checks.ring_closure GDS DESCRIPTION ...` | Activ, the contact row and Metal1 each form one closed loop around the inner box, nothing of them reaches into it, each port's labels are on one net (through Activ, Cont, Metal1, Via1 and Metal2), and the crossing is apart from the ring | 0 closed, 1 open or shorted, 3 can't run |
+| `python -m dendrite.checks.ring_closure GDS DESCRIPTION ...` | Activ, the contact row and Metal1 each form one closed loop around the inner box, nothing of them reaches into it, every label lies on Metal1 or Metal2, each port's labels are on one net (through Activ, Cont, Metal1, Via1 and Metal2), the ring's own port (VSS of substrate_ring, VDD of nwell_ring) and every closed Activ and Metal1 loop are on the net of the Metal1 loop, and the crossing is apart from the ring | 0 closed, 1 open or shorted, 3 can't run |
 | `python -m dendrite.checks.common_centroid GDS DESCRIPTION ...` | every unit's plates are on its terminal and TOP (or both on VSS for a dummy), each terminal has its unit count, each terminal's centroid is within one pitch of the array centre, every edge site holds a dummy, and every inner unit stands on the site that the placement gives its terminal | 0 pass, 1 fail, 2 can't run |
 | `python -m dendrite.checks.latchup_tie_distance GDS ...` | LU.b: every point of N+ Activ outside an n-well lies within 20 um, Euclidean, of a pSD-PWell tie. Each piece of N+ beyond 20 um is reported with its farthest distance (to 1 nm) and its place, then the worst | 0 met, 1 violated, 3 can't run |
 | `python -m dendrite.checks.wide_metal_spacing GDS ...` | M1.e (0.22 um beside a Metal1 line wider than 0.3 um), M2.e to M5.e (0.24 um beside a line wider than 0.39 um), each over a parallel run above 1 um, M1.f to M5.f (0.6 um where width and run both pass 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um over a run above 50 um). Each violation is reported with its space, run and place, then each rule's least space | 0 met, 1 violated, 3 can't run |
 
-A missing or garbled GDS, a missing cell or layer, or a description of the wrong kind can't be checked, and fails. The contacts of a ring count as a closed row when they merge after growing by half of 0.22 um, which is more than the widest space the writer draws (0.215 um) and less than half the gap a missing contact leaves (0.52 um).
+A missing or garbled GDS, a missing cell or layer, or a description of the wrong kind can't be checked, and fails. The contacts of a ring count as a closed row when they merge after growing by half of 0.22 um, which is more than the widest space the writer draws (0.215 um, the largest that `test_contact_space_covers_every_ring_the_writer_draws` finds over its sweep of inner boxes and widths) and less than half the gap a missing contact leaves (0.16 + 2 × 0.18 = 0.52 um by hand).
 
-The latch-up check derives its layers as the kit's deck does: N+ Activ is Activ without pSD or nSD block, and a tie is Activ under pSD, both outside NWell and PWell block. The deck also cuts a 1 nm border of DigiSub from the p-well, which this check does not read, because no cell draws DigiSub. It grows the ties by a 720-vertex polygon that lies inside the 20 um circle and less than 0.32 nm short of it, so no point beyond 20 um passes. The wide part of a metal layer is what an opening by half the rule's width leaves, so a line of exactly 0.30 um is not wide for M1.e and one of 0.305 um is. TopMetal2 under the inductor marker is left out of the wide part of TM2.bR, as the kit's deck leaves it out.
+The latch-up check derives its layers as the kit's deck does: N+ Activ is Activ without pSD or nSD block, and a tie is Activ under pSD, both outside NWell and PWell block. The deck also cuts a 1 nm border of DigiSub from the p-well, which this check does not read, because no cell draws DigiSub. It grows the ties by a 720-vertex polygon that lies inside the 20 um circle and less than 0.32 nm short of it (`test_circle_lies_inside_and_close_to_the_true_circle` measures every edge), so no point beyond 20 um passes. The wide part of a metal layer is what an opening by half the rule's width leaves, so a line of exactly 0.30 um is not wide for M1.e and one of 0.305 um is. TopMetal2 under the inductor marker is left out of the wide part of TM2.bR, as the kit's deck leaves it out.
 
 ### Where the kit's deck differs
 
@@ -74,10 +74,10 @@ Both rule checks are compared with the kit's DRC deck (its `run_drc.py`, tables 
 |---|---|
 | a 40 um N+ strip starting 1 um from a tie | the deck flags only an N+ polygon that does not touch the grown ties, so it judges the nearest part of a polygon |
 | an N+ island with its far edge 20.005 um from a tie, and one with its far corner 20.005 um from a tie corner at 45° | the same: each island's near side is within 20 um |
-| an N+ island 21 um from a tie corner at 22.5° (farthest point 21.391 um) | the deck grows the ties by 40 octagon steps of 0.5 um, which reach 21.661 um at the octagon's vertices and 20.025 um on its 45° edges |
-| two wide lines closer than the rule's space, for M1.e, M1.f, M2.e, M2.f and TM2.bR | the deck measures the layer against its own wide part, and the coincident edges of a wide line shield the gap, so it marks a wide line only beside a line that is not wide for the rule |
+| an N+ island 21 um from a tie corner at 22.5° (farthest point 21.391 um, the hypotenuse of 19.7 and 8.335 um) | the deck grows the ties by 40 octagon steps of 0.5 um, which reach 21.661 um at the octagon's vertices and 20.025 um on its 45° edges (`test_deck_octagon_reach` repeats the deck's sizing in KLayout) |
+| two wide lines closer than the rule's space, for M1.e, M1.f, M2.e, M2.f, M5.e (two 7 um Metal5 plates 0.235 um apart, as in cmim_plate_space_cut) and TM2.bR | the deck measures the layer against its own wide part, and the coincident edges of a wide line shield the gap, so it marks a wide line only beside a line that is not wide for the rule |
 
-The last row matters for signoff, because signoff's DRC runs the kit's deck. Two wide lines too close can pass signoff's drc and are then caught only by the wide-metal check. The planted fault cmim_plate_space_cut is such a case: `signoff run --only drc` on the patched cmim_array_2_1, with its bottom plates 0.235 um apart on Metal5, passed. The deck's marker texts for these rules also print half of the rule's width (0.15 um for M1.e), though its geometry uses the whole width.
+The last row matters for signoff, because signoff's DRC runs the kit's deck. Two wide lines too close can pass signoff's drc and are then caught only by the wide-metal check. The planted fault cmim_plate_space_cut is such a case. On a copy of commit d7f6a3d with its patch applied and built with `make`, `signoff run signoff/primitives.toml --only drc` passed all ten cells, while the wide-metal check measured the Metal5 bottom plates of both arrays 0.235 um apart (M5.e). The deck's marker texts for these rules also print half of the rule's width (0.15 um for M1.e), though its geometry uses the whole width.
 
 ## Planted faults
 
@@ -85,13 +85,13 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| comparator_pmos_missized | the comparator pmos widened from 0.50 to 2.00 um | spec:comparator_switching_point |
+| comparator_pmos_missized | the comparator pmos widened from 0.50 to 2.00 um, which moved its switching point 70.5 to 84.1 mV above its target over the five corners (highest at ff_cold) in the faults check of `signoff run signoff/primitives.toml` at commit d7f6a3d | spec:comparator_switching_point |
 | strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
-| cmim_pitch_cut | the array writer places units 0.05 um inside the pitch, so the bottom plates are 0.2 um apart | drc (M5.b) |
+| cmim_pitch_cut | the array writer places units 0.05 um inside the pitch, so the 7 um bottom plates are 7.25 − 0.05 − 7 = 0.2 um apart (the wide-metal check measured 0.200 um on a patched copy of d7f6a3d) | drc (M5.b) |
 | cmim_placement_mirrored | the array writer reads each row of the placement from the east | the common-centroid check (`the placement puts`) |
-| ring_loop_gap | the east side of every ring loop starts one grid step above the south side | the ring-closure check (`ring open`) |
+| ring_loop_gap | the east side of every ring loop starts one grid step (5 nm) above the south side | the ring-closure check (`ring open`) |
 | substrate_tie_dropped | the VSS rail of the inverters and the transmission gate is drawn without its p+ tie | the latch-up check on inverter_comparator (`no pSD-PWell tie`) |
-| cmim_plate_space_cut | the array writer places units 0.015 um inside the pitch, so the 7 um bottom plates are 0.235 um apart | the wide-metal check on cmim_array_2_1 (`M5.e`), which the kit's deck does not see |
+| cmim_plate_space_cut | the array writer places units 0.015 um inside the pitch, so the 7 um bottom plates are 0.235 um apart (measured as above) | the wide-metal check on cmim_array_2_1 (`M5.e`), which the kit's deck does not see |
 
 ## Layout of the repository
 
@@ -124,9 +124,11 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | substrate_ring | VSS VDD | p+ guard ring tied to VSS, with VDD carried across its west side on Metal2 |
 | nwell_ring | VDD VSS | n+ guard ring in an n-well loop tied to VDD, with VSS carried across on Metal2 |
 
+The switching points of 608, 591 and 596 mV are the `vm` of the three floating-gate inverters' descriptions. They are the targets that `python -m dendrite.analysis report` wrote into Sizing of the adc3 inverters (607.79, 591.43 and 596.19 mV), rounded to the millivolt, and the tests hold the descriptions to a fresh run of it.
+
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
 
-A capacitor array places one kit cap_cmim unit (5.8 um, 51.4 fF at tt) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
+A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand from the kit's area and perimeter capacitance, which the schematic ratio bench in `tests/test_cmim_array.py` matches within 0.2%) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
 
 | Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
 |---|---|---|---|---|---|
