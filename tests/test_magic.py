@@ -6,6 +6,8 @@ import pytest
 from conftest import documented_ports
 
 from dendrite import Mos, load, magic
+from dendrite.layout import devices
+from dendrite.layout.drawing import UNIT_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -19,12 +21,12 @@ GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "mag
 TWO_FINGER_BARS = [(-114, -16, -66, 16), (-24, -16, 24, 16), (66, -16, 114, 16)]
 
 
-def parse(name: str) -> magic.DeviceShape:
-    return magic.parse_mag((MAG / f"{name}.mag").read_text())
+def parse(name: str) -> devices.DeviceShape:
+    return devices.parse_mag((MAG / f"{name}.mag").read_text())
 
 
 def units(words: list[str]) -> tuple[int, ...]:
-    return tuple(round(float(word.removesuffix("um")) / magic.UNIT_UM) for word in words)
+    return tuple(round(float(word.removesuffix("um")) / UNIT_UM) for word in words)
 
 
 def read_script(text: str):
@@ -81,7 +83,7 @@ def test_bars_of_two_fingers():
 
 def test_bars_of_generated_two_finger_device(tmp_path, magic_ready):
     mos = Mos("sg13_lv_nmos", w=1.0, l=0.13, fingers=2)
-    shape = magic.device_shapes([mos], tmp_path)[magic.device_key(mos)]
+    shape = magic.device_shapes([mos], tmp_path)[devices.device_key(mos)]
     bars, gates = shape.bars(), shape.gates()
     assert len(bars) == 3 and len(gates) == 2
     for bar, contact in zip(bars, sorted(shape.rects["ndiffc"])):

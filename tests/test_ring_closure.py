@@ -9,6 +9,7 @@ import pytest
 
 from dendrite import NwellRing, SubstrateRing, magic
 from dendrite.layout import ring as ring_writer
+from dendrite.layout.drawing import CONT, UNIT_UM
 from dendrite.checks import LAYERS, TEXT, ring_closure
 from dendrite.checks.ring_closure import CheckError
 
@@ -153,7 +154,7 @@ def largest_contact_space(cell) -> float:
     rects = ring_writer.contacts(ring_writer.grow(inner, tie), tie)
     first = min(rects)
     rows = [sorted(rect[0] for rect in rects if rect[1] == first[1]), sorted(rect[1] for rect in rects if rect[0] == first[0])]
-    return max((later - earlier - magic.CONT) * magic.UNIT_UM for row in rows for earlier, later in zip(row, row[1:]))
+    return max((later - earlier - CONT) * UNIT_UM for row in rows for earlier, later in zip(row, row[1:]))
 
 
 def test_contact_space_covers_every_ring_the_writer_draws():
@@ -162,7 +163,7 @@ def test_contact_space_covers_every_ring_the_writer_draws():
               for kind in (SubstrateRing, NwellRing) for step in range(0, 400, 3) for width in (0.30, 0.36, 0.5)]
     assert max(spaces) <= ring_closure.CONT_SPACE_UM
     # and a missing contact still opens the row: its gap is at least a pitch plus a space
-    assert magic.CONT * magic.UNIT_UM + 2 * 0.18 > 2 * ring_closure.CONT_SPACE_UM
+    assert CONT * UNIT_UM + 2 * 0.18 > 2 * ring_closure.CONT_SPACE_UM
 
 
 @pytest.mark.parametrize("name", ["ring_inner_at_minimum", "ring_width_at_minimum"])

@@ -7,6 +7,7 @@ import pytest
 from dendrite import DescriptionError, load, magic
 from dendrite.checks.ring_closure import CONT_SPACE_UM
 from dendrite.layout import ring
+from dendrite.layout.drawing import M1_VIA1_END, UNIT_UM, Drawing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTIONS = ROOT / "tests" / "cases" / "descriptions"
@@ -47,7 +48,7 @@ def inner_box(cell) -> db.Box:
     return db.Box(0, 0, ring.units(cell.inner[0]), ring.units(cell.inner[1]))
 
 
-def painted(drawing: magic.Drawing, *layers: str) -> db.Region:
+def painted(drawing: Drawing, *layers: str) -> db.Region:
     region = db.Region()
     for layer, rect in drawing.paint:
         if layer in layers:
@@ -115,7 +116,7 @@ def test_loops_are_closed_on_each_layer(name):
         assert painted(drawing, "nwell").is_empty()
 
     # a contact row all the way round, at the corners too
-    gap = round(CONTACT_GAP / 2 / magic.UNIT_UM)
+    gap = round(CONTACT_GAP / 2 / UNIT_UM)
     row = painted(drawing, contact).sized(gap).merged()
     assert len(loops_around(row, box)) == 1
     outer = painted(drawing, tie).bbox()
@@ -143,7 +144,7 @@ def test_crossing_on_metal2_with_via1_at_both_ends(name):
         assert (db.Region(via) - metal2).is_empty()
         assert (db.Region(via) & loop).is_empty(), "a Via1 lands on the loop"
         # Metal1 of at least 0.29 x 0.29 um round the via, for a block's via stack
-        pad = db.Region(via.enlarged(magic.M1_VIA1_END, magic.M1_VIA1_END))
+        pad = db.Region(via.enlarged(M1_VIA1_END, M1_VIA1_END))
         assert (pad - metal1).is_empty()
     inside = [via for via in vias if (db.Region(via) - hole).is_empty()]
     outside = [via for via in vias if (db.Region(via) & db.Region(loop.bbox())).is_empty()]

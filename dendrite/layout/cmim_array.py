@@ -1,9 +1,9 @@
-"""Magic Tcl of the cap_cmim unit arrays."""
+"""The cap_cmim unit arrays: units on a grid, straps, the TOP via stack and the terminal buses."""
 
 from __future__ import annotations
 
 from ..description import DUMMY, GAP, CmimArray
-from ..magic import Drawing, Rect
+from .drawing import Drawing, Rect
 
 # internal units of 5 nm
 PLATE_MARGIN = 120     # the generator's Metal5 plate reaches this far past the MIM (MIM.c)

@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from ..description import Ring
-from ..magic import (CONT, CONT_SPACE, M1_SPACE, M1_VIA1_END, NWELL_NACTIV, NWELL_NTAP, NWELL_SPACE, PSD_PACTIV,
-                     UNIT_UM, VIA1, Drawing, Rect)
+from .drawing import (CONT, CONT_SPACE, M1_SPACE, M1_VIA1_END, NWELL_NACTIV, NWELL_NTAP, NWELL_SPACE, PSD_PACTIV,
+                      UNIT_UM, VIA1, Drawing, Rect)
 
 # tie and its contact
 LAYERS = {"p+": ("psubdiff", "psubdiffcont"), "n+": ("nsubdiff", "nsubdiffcont")}
