@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import runpy
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import ClassVar
 
@@ -314,6 +314,156 @@ class CmimArray(Cell):
             raise DescriptionError(self.source, "placement", f"no gap ({GAP!r}) for TOP to leave the array")
 
 
+ORIENTATIONS = ("N", "FN")   # as drawn, or mirrored about the cell's vertical axis
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One placed cell of a block. inside names the ring instance whose inner box holds it."""
+
+    name: str
+    cell: str
+    row: int = 0
+    order: int = 0
+    orientation: str = "N"
+    inside: str = ""
+
+
+@dataclass
+class Block(Cell):
+    """Cells placed in rows and joined by named nets.
+
+    Each net lists its pins as "instance.PIN". A ring is wiring: it gets no X line, and its pins
+    join the nets of the block like any other. gate names the one floating-gate net, which leaves
+    its array's gap on Metal2 instead of taking a channel track."""
+
+    instances: tuple[Instance, ...] = ()
+    nets: dict = field(default_factory=dict)
+    row_height: float = 10.0
+    space: float = 1.0
+    gate: str = ""
+    family: ClassVar[str] = "block"
+
+    @property
+    def required_ports(self) -> tuple[str, ...]:
+        return self.port_order
+
+    def __post_init__(self):
+        self.children: dict[str, Cell] = {}
+
+    def instance(self, name: str) -> Instance:
+        return next(instance for instance in self.instances if instance.name == name)
+
+    def pins(self) -> dict[tuple[str, str], str]:
+        """(instance, pin) to net."""
+        return {tuple(pin.split(".", 1)): net for net, pins in self.nets.items() for pin in pins}
+
+    def check(self) -> None:
+        super().check()
+        _size(self.source, "row_height", self.row_height, 1.0)
+        _size(self.source, "space", self.space, 0.5)
+        if not isinstance(self.instances, tuple) or not self.instances:
+            raise DescriptionError(self.source, "instances", "no instances")
+        names = set()
+        for index, instance in enumerate(self.instances):
+            where = f"instances[{index}]"
+            if not isinstance(instance, Instance):
+                raise DescriptionError(self.source, where, f"{instance!r} is not an Instance")
+            if not isinstance(instance.name, str) or not instance.name.isidentifier():
+                raise DescriptionError(self.source, f"{where}.name", f"{instance.name!r} is not an identifier")
+            if instance.name in names:
+                raise DescriptionError(self.source, f"{where}.name", f"a second instance named {instance.name}")
+            names.add(instance.name)
+            if not isinstance(instance.cell, str) or not instance.cell:
+                raise DescriptionError(self.source, f"{where}.cell", f"{instance.cell!r} is not a cell name")
+            for key in ("row", "order"):
+                value = getattr(instance, key)
+                if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                    raise DescriptionError(self.source, f"{where}.{key}", f"{value!r} is not a whole number from 0")
+            if instance.orientation not in ORIENTATIONS:
+                raise DescriptionError(self.source, f"{where}.orientation",
+                                       f"{instance.orientation!r} is not one of {', '.join(ORIENTATIONS)}")
+        places: dict[tuple, str] = {}
+        for index, instance in enumerate(self.instances):
+            if instance.inside and (instance.inside not in names or instance.inside == instance.name):
+                raise DescriptionError(self.source, f"instances[{index}].inside",
+                                       f"{instance.inside!r} is not another instance of the block")
+            place = (instance.inside, instance.row, instance.order)
+            if place in places:
+                raise DescriptionError(self.source, f"instances[{index}].order",
+                                       f"{instance.name} and {places[place]} share row {instance.row}, order {instance.order}")
+            places[place] = instance.name
+
+        if not isinstance(self.nets, dict) or not self.nets:
+            raise DescriptionError(self.source, "nets", "no nets")
+        seen: dict[str, str] = {}
+        for net, pins in self.nets.items():
+            where = f"nets.{net}"
+            if not isinstance(net, str) or not net.isidentifier():
+                raise DescriptionError(self.source, "nets", f"{net!r} is not a net name")
+            if not isinstance(pins, tuple) or not all(isinstance(pin, str) for pin in pins):
+                raise DescriptionError(self.source, where, "pins must be a tuple of \"instance.PIN\" strings")
+            for pin in pins:
+                instance, dot, port = pin.partition(".")
+                if not dot or not port or instance not in names:
+                    raise DescriptionError(self.source, where, f"{pin!r} is not \"instance.PIN\" of an instance")
+                if pin in seen:
+                    raise DescriptionError(self.source, where, f"{pin} is also on net {seen[pin]}")
+                seen[pin] = net
+            if len(pins) + (net in self.port_order) < 2:
+                raise DescriptionError(self.source, where, "joins a single pin and is no port")
+        for port in self.port_order:
+            if port not in self.nets:
+                raise DescriptionError(self.source, "ports", f"port {port} is on no net")
+        if self.gate:
+            if self.gate not in self.nets:
+                raise DescriptionError(self.source, "gate", f"{self.gate!r} is not a net")
+            if self.gate in self.port_order:
+                raise DescriptionError(self.source, "gate", f"the floating gate {self.gate} can't be a port")
+
+    def check_cells(self, cells: dict[str, Cell]) -> None:
+        """Refuse unknown cells and pins, given every cell the block may use by name."""
+        self.children = {}
+        for index, instance in enumerate(self.instances):
+            cell = cells.get(instance.cell)
+            if cell is None:
+                raise DescriptionError(self.source, f"instances[{index}].cell", f"no cell named {instance.cell}")
+            if isinstance(cell, Block):
+                raise DescriptionError(self.source, f"instances[{index}].cell",
+                                       f"{instance.cell} is a block; a block places leaf cells only")
+            self.children[instance.cell] = cell
+        for index, instance in enumerate(self.instances):
+            if instance.inside and not isinstance(cells[self.instance(instance.inside).cell], Ring):
+                raise DescriptionError(self.source, f"instances[{index}].inside", f"{instance.inside} is not a ring")
+            if instance.inside and self.instance(instance.inside).inside:
+                raise DescriptionError(self.source, f"instances[{index}].inside", f"{instance.inside} is itself inside a ring")
+        pins = self.pins()
+        for net, members in self.nets.items():
+            for pin in members:
+                name, port = pin.split(".", 1)
+                cell = cells[self.instance(name).cell]
+                if port not in cell.ports:
+                    raise DescriptionError(self.source, f"nets.{net}",
+                                           f"{pin}: {cell.name} has no pin {port} (it has {' '.join(cell.ports)})")
+        for instance in self.instances:
+            for port in cells[instance.cell].ports:
+                if (instance.name, port) not in pins:
+                    raise DescriptionError(self.source, "nets", f"pin {instance.name}.{port} is on no net")
+
+    def x_cells(self) -> set[str]:
+        return {name for name, cell in self.children.items() if not isinstance(cell, Ring)}
+
+    def ring_nets(self, name: str) -> list[str]:
+        pins = self.pins()
+        return [pins[(name, port)] for port in self.children[self.instance(name).cell].ports]
+
+    def x_lines(self) -> list[tuple[str, list[str], str]]:
+        """(instance, nets in the cell's port order, cell) of every instance but the rings."""
+        pins = self.pins()
+        return [(instance.name, [pins[(instance.name, port)] for port in self.children[instance.cell].ports], instance.cell)
+                for instance in self.instances if not isinstance(self.children[instance.cell], Ring)]
+
+
 def load(path: str | Path) -> Cell:
     """Run one description file and return its checked `cell`."""
     path = Path(path)
@@ -346,4 +496,8 @@ def load_all(paths) -> list[Cell]:
             raise DescriptionError(cell.source, "name", f"{cell.name!r} is also the name of {seen[cell.name]}")
         seen[cell.name] = cell.source
         cells.append(cell)
+    by_name = {cell.name: cell for cell in cells}
+    for cell in cells:
+        if isinstance(cell, Block):
+            cell.check_cells(by_name)
     return cells

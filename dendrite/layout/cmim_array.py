@@ -147,7 +147,8 @@ def drawing(cell: CmimArray) -> Drawing:
         if character == GAP:
             continue
         x, y = _centre(cell, column, row)
-        drawing.generate("cap_cmim", f"w {side} l {side}", x - plate_half, y - plate_half)
+        drawing.generate("cap_cmim", f"w {side} l {side}", x - plate_half, y - plate_half,
+                         (2 * plate_half, 2 * plate_half))
 
     _straps(drawing, cell, sites, pairs)
 

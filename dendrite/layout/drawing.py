@@ -55,6 +55,8 @@ class Drawing:
         self.devices: list[tuple[Mos, DeviceShape, int, int]] = []
         # other kit devices: generator, its arguments, lower-left corner of its bounding box
         self.generated: list[tuple[str, str, int, int]] = []
+        # their footprints, for the drawing's extent
+        self.footprints: list[Rect] = []
         self.labels: list[tuple[str, str, Rect]] = []
 
     def add(self, layer: str, rect: Rect) -> None:
@@ -65,9 +67,18 @@ class Drawing:
         """Put a device with its generator origin at (x, y)."""
         self.devices.append((mos, shape, x, y))
 
-    def generate(self, device: str, arguments: str, llx: int, lly: int) -> None:
+    def generate(self, device: str, arguments: str, llx: int, lly: int, size: tuple[int, int]) -> None:
         """Put a kit device other than a transistor with the lower-left corner of its box at (llx, lly)."""
         self.generated.append((device, arguments, llx, lly))
+        self.footprints.append((llx, lly, llx + size[0], lly + size[1]))
+
+    def extent(self) -> Rect:
+        """Box round every shape drawn, devices included (not the implants that Magic grows)."""
+        rects = [rect for _, rect in self.paint] + self.footprints
+        rects += [shift(shape.bbox, x, y) for _, shape, x, y in self.devices]
+        if not rects:
+            raise ValueError(f"{self.name}: nothing drawn")
+        return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
     def label(self, port: str, layer: str, rect: Rect) -> None:
         self.labels.append((port, layer, rect))
