@@ -5,16 +5,21 @@ from __future__ import annotations
 from ..description import Cell, CmimArray, Inverter, Ring, TransmissionGate
 from . import cmim_array, inverter, ring, transmission_gate
 from .devices import DeviceShape
-from .drawing import Drawing
+from .drawing import Drawing, pins_hold_via1
 
 
 def drawing_for(cell: Cell, shapes: dict[str, DeviceShape]) -> Drawing:
     if isinstance(cell, Ring):
-        return ring.drawing(cell)
-    if isinstance(cell, CmimArray):
-        return cmim_array.drawing(cell)
-    if isinstance(cell, Inverter):
-        return inverter.drawing(cell, shapes)
-    if isinstance(cell, TransmissionGate):
-        return transmission_gate.drawing(cell, shapes)
-    raise ValueError(f"{cell.source}: no layout writer for {type(cell).__name__}")
+        result = ring.drawing(cell)
+    elif isinstance(cell, CmimArray):
+        result = cmim_array.drawing(cell)
+    elif isinstance(cell, Inverter):
+        result = inverter.drawing(cell, shapes)
+    elif isinstance(cell, TransmissionGate):
+        result = transmission_gate.drawing(cell, shapes)
+    else:
+        raise ValueError(f"{cell.source}: no layout writer for {type(cell).__name__}")
+
+    # a block lands its via stacks on the leaf's Metal1 pins
+    pins_hold_via1(result, cell.source)
+    return result

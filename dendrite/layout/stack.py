@@ -4,8 +4,8 @@ from __future__ import annotations
 
 from ..description import Cell
 from .devices import DeviceShape, device_key
-from .drawing import (CONT, CONT_ACTIV, M1_SPACE, M1_VIA1_END, M2_VIA1_END, NWELL_NACTIV, NWELL_NTAP, NWELL_PACTIV,
-                      POLY_ACTIV, VIA1, Drawing, Rect, shift)
+from .drawing import (CONT, CONT_ACTIV, M1_AREA, M1_SPACE, M1_VIA1_END, M2_SPACE, M2_VIA1_END, NWELL_NACTIV, NWELL_NTAP,
+                      NWELL_PACTIV, PIN, POLY_ACTIV, VIA1, Drawing, Rect, shift)
 
 # our own choices, in internal units
 RAIL = 96            # rail height
@@ -14,7 +14,7 @@ TAP_CLEAR = 100      # tie diffusion to device diffusion
 MARGIN = 60          # cell edge to the nearest drawn shape inside the rails
 GAP = 180            # nmos diffusion to pmos diffusion in the inverter
 PAD_CLEAR = 50       # gate contact to device diffusion
-PAD_M1 = (104, 36)   # gate contact Metal1 pad, wide and short (M1.d)
+PAD_M1 = (PIN, max(PIN, -(-M1_AREA // PIN)))   # gate contact Metal1 pad, a pin and at least M1.d
 STRAP = 32
 
 
@@ -144,15 +144,24 @@ def drawing(cell: Cell, shapes: dict[str, DeviceShape], roles: dict, gates: str)
         sx0, sx1 = min(n_bar[0], p_bar[0]), max(n_bar[2], p_bar[2])
         drawing.add("metal1", (sx0, n_bar[1], sx1, p_bar[3]))
         straps.setdefault(n_net, []).append((sx0, sx1))
-    for net, spans in straps.items():
-        _via_join(drawing, spans, gap_mid)
-        x_a, x_b = spans[0]
-        drawing.label(net, "metal1", (x_a, gap_mid - STRAP, x_b, gap_mid + STRAP))
+
+    # Each net is labelled on a pin square over its first strap. Two nets' pins sit one above the
+    # other, a pin and M2.b apart, so that the Metal2 join of one net stays clear of the other's pin.
+    busy = []
+    for index, (net, spans) in enumerate(straps.items()):
+        y = gap_mid + (2 * index - len(straps) + 1) * (PIN + M2_SPACE) // 2
+        _via_join(drawing, spans, y)
+        for left, right in spans:
+            middle = (left + right) // 2
+            busy.append((min(left, middle - PIN // 2), max(right, middle + PIN // 2)))
+        middle = (spans[0][0] + spans[0][1]) // 2
+        pin = (middle - PIN // 2, y - PIN // 2, middle + PIN // 2, y + PIN // 2)
+        drawing.add("metal1", pin)
+        drawing.label(net, "metal1", pin)
 
     # gates
     n_poly = [shift(r, 0, y_n) for r in n_shape.poly()]
     p_poly = [shift(r, 0, y_p) for r in p_shape.poly()]
-    busy = [span for spans in straps.values() for span in spans]
     if gates == "joined":
         y_cont = gap_mid - CONT // 2
         x_cont = _pad_x(n_poly + p_poly, busy, prefer_right=False)

@@ -128,6 +128,8 @@ The switching points of 608, 591 and 596 mV are the `vm` of the three floating-g
 
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
 
+Every Metal1 pin of a leaf can take a block's Via1. Its label covers at least 0.30 × 0.30 um of Metal1 (Magic's 0.20 um via1 square with 0.05 um of Metal1 round it), and no Metal2 of the leaf comes within 0.21 um (M2.b) of it, unless a via pad of the pin's own covers it whole. The writer refuses a leaf whose pin breaks this and names the pin. In the stack cells the gate contacts sit on 0.30 um square pads, and each strapped net is labelled on a 0.30 um square over its first strap. The two nets of a transmission gate are labelled one above the other, so that a Metal2 join of one net stays clear of the other's pin. The arrays' Metal3 buses are reached by block routes on their own level and are not held to this.
+
 A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand from the kit's area and perimeter capacitance, which the schematic ratio bench in `tests/test_cmim_array.py` matches within 0.2%) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
 
 | Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
