@@ -156,6 +156,19 @@ class TransmissionGate(Cell):
         return {"nmos": self.nmos, "pmos": self.pmos}
 
 
+@dataclass
+class ResetSwitch(Cell):
+    """A pmos that parks a floating gate D at VDD while RESETB is low."""
+
+    pmos: Mos | None = None
+    port_order: tuple[str, ...] = ("RESETB", "D", "VDD")
+    family: ClassVar[str] = "reset_switch"
+    required_ports: ClassVar[tuple[str, ...]] = ("RESETB", "D", "VDD")
+
+    def devices(self) -> dict[str, Mos]:
+        return {"pmos": self.pmos}
+
+
 RING_MIN_WIDTH_UM = 0.30
 RING_SIDES = ("north", "south", "east", "west")
 

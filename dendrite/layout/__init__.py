@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
-from ..description import Cell, CmimArray, Inverter, Ring, TransmissionGate
-from . import cmim_array, inverter, ring, transmission_gate
+from ..description import Cell, CmimArray, Inverter, ResetSwitch, Ring, TransmissionGate
+from . import cmim_array, inverter, reset_switch, ring, transmission_gate
 from .devices import DeviceShape
 from .drawing import Drawing, pins_hold_via1
 
@@ -17,6 +17,8 @@ def drawing_for(cell: Cell, shapes: dict[str, DeviceShape]) -> Drawing:
         result = inverter.drawing(cell, shapes)
     elif isinstance(cell, TransmissionGate):
         result = transmission_gate.drawing(cell, shapes)
+    elif isinstance(cell, ResetSwitch):
+        result = reset_switch.drawing(cell, shapes)
     else:
         raise ValueError(f"{cell.source}: no layout writer for {type(cell).__name__}")
 

@@ -23,7 +23,7 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
 
 signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports.
 
@@ -119,6 +119,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
 | inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load |
 | transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
+| reset_switch_p | RESETB D VDD | minimum pmos (0.15/0.13 um, `RESET_PMOS` of the analysis) that parks the floating gate D of an inverter stage at VDD while RESETB is low |
 | cmim_array_2_1 | TOP A B VSS | 2:1 capacitor array of the inverters 1/4 and 3/4 and of Neuron.1 (A two units, B one) |
 | cmim_array_4_1_1_1 | TOP A B C D VSS | 4:1:1:1 capacitor array of Neuron.0 (A four units, B, C and D one each) |
 | substrate_ring | VSS VDD | p+ guard ring tied to VSS, with VDD carried across its west side on Metal2 |
@@ -129,6 +130,8 @@ The switching points of 608, 591 and 596 mV are the `vm` of the three floating-g
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
 
 Every Metal1 pin of a leaf can take a block's Via1. Its label covers at least 0.30 × 0.30 um of Metal1 (Magic's 0.20 um via1 square with 0.05 um of Metal1 round it), and no Metal2 of the leaf comes within 0.21 um (M2.b) of it, unless a via pad of the pin's own covers it whole. The writer refuses a leaf whose pin breaks this and names the pin. In the stack cells the gate contacts sit on 0.30 um square pads, and each strapped net is labelled on a 0.30 um square over its first strap. The two nets of a transmission gate are labelled one above the other, so that a Metal2 join of one net stays clear of the other's pin. The arrays' Metal3 buses are reached by block routes on their own level and are not held to this.
+
+The reset switch is the upper half of such a stack, with one finger. Its source goes up to the VDD rail, its drain is pinned as D on the east side, where the floating-gate wire from the inverter's gate pad comes in, and its gate is contacted below the pmos on the pin RESETB at the bottom edge. D and RESETB are 0.30 um squares of Metal1, which hold a block's Via1 with its enclosure, and the cell draws no Metal2. The LEF that `make` writes gives reset_switch_p a size of 1.49 by 2.16 um.
 
 A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand from the kit's area and perimeter capacitance, which the schematic ratio bench in `tests/test_cmim_array.py` matches within 0.2%) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
 
