@@ -11,6 +11,7 @@ DOCUMENTED_PORTS = {
     "TransmissionGate": ["A", "B", "EN", "ENB", "VDD", "VSS"],
     "SubstrateRing": ["VSS", "VDD"],
     "NwellRing": ["VDD", "VSS"],
+    "ResetSwitch": ["RESETB", "D", "VDD"],
 }
 
 

@@ -36,6 +36,9 @@ REFUSED = [
     ("vm_at_ground", "vm"),
     ("vm_not_a_number", "vm"),
     ("no_such_description", "file"),
+    ("reset_switch_nmos", "pmos.device"),
+    ("reset_switch_reordered_ports", "ports"),
+    ("reset_switch_missing_pmos", "pmos"),
 ]
 
 # case file, device, attribute, value just inside the limit
@@ -92,7 +95,7 @@ def test_primitives_load_together():
     cells = load_all(PRIMITIVES)
     names = {cell.name for cell in cells}
     assert {"inverter_comparator", "inverter_half", "inverter_neuron1", "inverter_neuron0", "inverter_buffer",
-            "transmission_gate_sampler"} <= names
+            "transmission_gate_sampler", "reset_switch_p"} <= names
 
 
 # refusals through the command line

@@ -331,6 +331,10 @@ def test_a_description_off_the_sizing_is_named(fresh_report):
     assert len(stale) == 1 and "inverter_neuron0.py: pmos" in stale[0]
 
 
+def test_reset_switch_is_the_analysed_pmos():
+    assert load(PRIMITIVES / "reset_switch_p.py").pmos == analysis.RESET_PMOS
+
+
 def test_every_transient_check_is_within_tolerance(fresh_report):
     assert fresh_report.transient
     for (stage, k), error in fresh_report.transient.items():

@@ -6,14 +6,17 @@ import pytest
 from conftest import documented_ports
 
 from dendrite import Mos, load, magic
-from dendrite.layout import devices
+from dendrite.layout import devices, reset_switch
 from dendrite.layout.drawing import UNIT_UM
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MAG = CASES / "mag"
 NAMES = sorted(path.stem for path in (ROOT / "cells" / "primitives").glob("*.py"))
-EXAMPLES = [CASES / "descriptions" / f"{name}.py" for name in ("inverter_example", "transmission_gate_example")]
+EXAMPLES = [CASES / "descriptions" / f"{name}.py"
+            for name in ("inverter_example", "transmission_gate_example", "reset_switch_example")]
+RESET_SWITCHES = [path for path in sorted((ROOT / "cells" / "primitives").glob("*.py"))
+                  if load(path).family == "reset_switch"] + [CASES / "descriptions" / "reset_switch_example.py"]
 
 GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "magscale_not_whole"]
 
@@ -170,3 +173,80 @@ def test_straps_of_one_net_are_joined_through_via1(name, tmp_path, magic_ready):
     assert region[19].count() == JOINED[name]
     assert region[10].count() == 1
     assert region[19].inside(region[10]).count() == JOINED[name]
+
+
+# pins that take a block's Via1
+
+PIN_LEAST = 60              # internal units, a Via1 with its Metal1 enclosure
+METAL2_CLEAR_UM = 0.21
+
+
+def via1_landing_problems(labels, metal1: db.Region, metal2: db.Region, dbu: float) -> list[str]:
+    """Each label (port, rect in internal units) must be a square of PIN_LEAST on Metal1, with Metal2 kept clear."""
+    problems = []
+    for port, rect in labels:
+        width, height = rect[2] - rect[0], rect[3] - rect[1]
+        if width < PIN_LEAST or height < PIN_LEAST:
+            problems.append(f"{port} is {width} by {height}")
+        pin = db.Region(db.Box(*(round(value * UNIT_UM / dbu) for value in rect)))
+        if not (pin - metal1).is_empty():
+            problems.append(f"{port} is not wholly on Metal1")
+        # grown with square corners, so a diagonal neighbour counts a little early
+        if not (pin.sized(round(METAL2_CLEAR_UM / dbu)) & metal2).is_empty():
+            problems.append(f"{port} has Metal2 within {METAL2_CLEAR_UM} um")
+    return problems
+
+
+def square(x0: int, y0: int, x1: int, y1: int) -> db.Region:
+    # internal units to 1 nm
+    return db.Region(db.Box(5 * x0, 5 * y0, 5 * x1, 5 * y1))
+
+
+METAL1 = square(0, 0, 200, 200)
+
+LANDINGS = [
+    ("at the least", [("P", (0, 0, 60, 60))], db.Region(), []),
+    ("one unit narrow", [("P", (0, 0, 59, 60))], db.Region(), ["P is 59 by 60"]),
+    ("one unit short", [("P", (0, 0, 60, 59))], db.Region(), ["P is 60 by 59"]),
+    ("off the metal", [("P", (150, 150, 210, 210))], db.Region(), ["P is not wholly on Metal1"]),
+    ("Metal2 at the clearance", [("P", (0, 0, 60, 60))], square(102, 0, 140, 60), []),
+    ("Metal2 one unit closer", [("P", (0, 0, 60, 60))], square(101, 0, 140, 60), ["P has Metal2 within 0.21 um"]),
+    ("Metal2 over the pin", [("P", (0, 0, 60, 60))], square(20, 20, 40, 40), ["P has Metal2 within 0.21 um"]),
+]
+
+
+@pytest.mark.parametrize("case, labels, metal2, expected", LANDINGS, ids=[case for case, *_ in LANDINGS])
+def test_via1_landing_cases(case, labels, metal2, expected):
+    assert via1_landing_problems(labels, METAL1, metal2, 0.001) == expected
+
+
+@pytest.mark.parametrize("path", RESET_SWITCHES, ids=lambda path: path.stem)
+def test_reset_switch_pins_take_a_via1(path, tmp_path, magic_ready):
+    cell = load(path)
+    shapes = magic.device_shapes(list(cell.devices().values()), tmp_path / "devices")
+    script = magic.script(cell, shapes, f"{cell.name}.gds", f"{cell.name}.lef")
+    (tmp_path / f"{cell.name}.tcl").write_text(script)
+    magic.run_magic(tmp_path / f"{cell.name}.tcl", tmp_path)
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{cell.name}.gds"))
+    top = layout.top_cell()
+    metal1, metal2 = (db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged() for number in (8, 10))
+    _, labels = read_script(script)
+    pins = {port: rect for port, _, rect, _ in labels}
+    assert sorted(pins) == sorted(documented_ports(cell))
+    assert metal2.is_empty(), "the cell draws Metal2"
+    assert via1_landing_problems(pins.items(), metal1, metal2, layout.dbu) == []
+
+    # nothing on Metal1 between D and the east edge, or between RESETB and the bottom edge
+    edge = top.bbox()
+    d, resetb = (db.Box(*(round(value * UNIT_UM / layout.dbu) for value in pins[port])) for port in ("D", "RESETB"))
+    assert (metal1 & db.Region(db.Box(d.right, d.bottom, edge.right, d.top))).is_empty()
+    assert (metal1 & db.Region(db.Box(resetb.left, edge.bottom, resetb.right, resetb.bottom))).is_empty()
+    assert d.right < edge.right and edge.bottom < resetb.bottom
+
+
+def test_reset_switch_of_two_fingers_is_refused():
+    cell = load(CASES / "descriptions" / "reset_switch_two_fingers.py")
+    with pytest.raises(ValueError, match=r"reset_switch_two_fingers.py: pmos.fingers: "):
+        reset_switch.drawing(cell, {})

@@ -1,0 +1,6 @@
+from dendrite import Mos, ResetSwitch
+
+cell = ResetSwitch(
+    "reset_switch_example",
+    pmos=Mos("sg13_lv_pmos", w=0.30, l=0.15),
+)
