@@ -4,5 +4,4 @@ from .description import (Block, Cell, CmimArray, DescriptionError, Instance, In
                           SubstrateRing, TransmissionGate, load, load_all)
 
 __all__ = ["Block", "Cell", "CmimArray", "DescriptionError", "Instance", "Inverter", "Mos", "NwellRing", "ResetSwitch",
-           "SubstrateRing",
-           "TransmissionGate", "load", "load_all"]
+           "SubstrateRing", "TransmissionGate", "load", "load_all"]

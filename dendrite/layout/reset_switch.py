@@ -51,11 +51,5 @@ def drawing(cell: ResetSwitch, shapes: dict[str, DeviceShape]) -> Drawing:
 
     # gate contact under the finger
     poly = [shift(rect, 0, y_p) for rect in shape.poly()]
-    contact = Drawing(cell.name)
-    _gate_pad(contact, poly, y_cont, -CONT // 2, "RESETB")
-    # the contact pad is too short for a Via1, so the pin is labelled on a square over it
-    drawing.paint += contact.paint
-    pin = (-PIN // 2, pin_y - PIN // 2, PIN // 2, pin_y + PIN // 2)
-    drawing.add("metal1", pin)
-    drawing.label("RESETB", "metal1", pin)
+    _gate_pad(drawing, poly, y_cont, -CONT // 2, "RESETB")
     return drawing
