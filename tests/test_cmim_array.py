@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from dendrite import DescriptionError, load, netlist
+from dendrite import DescriptionError, load, load_all, netlist
 from dendrite.analysis import unit_capacitance_by_hand
 from dendrite.description import DUMMY, GAP
 from dendrite.layout import cmim_array
@@ -56,8 +56,7 @@ def test_ports_follow_the_terminals():
 
 def test_every_array_is_named_for_the_make_check_filter():
     # make check picks arrays and rings by name, so a description named otherwise would go unchecked
-    for path in sorted((ROOT / "cells" / "primitives").glob("*.py")):
-        cell = load(path)
+    for cell in load_all(sorted((ROOT / "cells").glob("*/*.py"))):
         assert (cell.family == "cmim_array") == cell.name.startswith("cmim_array_"), cell.name
         assert (cell.family == "ring") == cell.name.endswith("_ring"), cell.name
 

@@ -302,8 +302,12 @@ def route_ring_contents(block: Block, drawing: BlockDrawing, occupancy: Occupanc
                     side = (inner_edge[1] + outer_edge[1]) // 2
                     shapes += [("metal2", bar(x, y, x, side, ROUTE)), ("via1", square(x, side, VIA))]
                 elif pin.net == carried:
+                    # along the pin's axis first, so that the second leg runs in the gap beside the loop
                     pad_x, pad_y = centre(inner_pad)
-                    shapes += [("metal2", bar(x, y, x, pad_y, ROUTE)), ("metal2", bar(x, pad_y, pad_x, pad_y, ROUTE))]
+                    if cell.crossing in ("west", "east"):
+                        shapes += [("metal2", bar(x, y, pad_x, y, ROUTE)), ("metal2", bar(pad_x, y, pad_x, pad_y, ROUTE))]
+                    else:
+                        shapes += [("metal2", bar(x, y, x, pad_y, ROUTE)), ("metal2", bar(x, pad_y, pad_x, pad_y, ROUTE))]
                 else:
                     shapes += [("metal2", bar(x, y, x, stack_y, ROUTE))] + stack(x, stack_y, "metal2")
                 blocked = occupancy.first_blocker(shapes, pin.net)

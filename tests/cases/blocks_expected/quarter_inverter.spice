@@ -1,0 +1,7 @@
+* quarter_inverter as its description asks, written by hand: the ring is wiring, every other instance an X line
+* ring (quarter_inverter_ring) is wiring, with no X line: its pins are on VSS, VDD
+.subckt quarter_inverter VIN_UP RESETB OUT VDD VSS
+Xarray GATE VIN_UP VDD VSS cmim_array_2_1
+Xreset RESETB GATE VDD reset_switch_p
+Xinverter GATE OUT VDD VSS inverter_comparator
+.ends quarter_inverter
