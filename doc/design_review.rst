@@ -2,7 +2,7 @@
 Design review
 =============
 
-The architecture of dendrite-cells was reviewed once before any design work, and the plan was changed for each of the ten findings of the design review of the plan. We keep one row per finding here, with the bench or test that must cover it. Nothing of adc3 or sram8x8 is built yet, so every covering bench is still a row of ``signoff/pending``, and the table names that row so the two can be closed together. Figures quoted in a failing case come from the stand-in runs of the design review of the plan, not from our own benches.
+The architecture of dendrite-cells was reviewed once before any design work, and the plan was changed for each of the ten findings of the design review of the plan. We keep one row per finding here, with the bench or test that must cover it. Of adc3 only the inverter 1/4 stage is built so far, and nothing of sram8x8, so most covering benches are still rows of ``signoff/pending``, and the table names that row so the two can be closed together. Figures quoted in a failing case come from the stand-in runs of the design review of the plan, not from our own benches.
 
 Findings of the first review
 ============================
@@ -183,3 +183,49 @@ The third review read the plan after the block cells, the channel router and the
      - A TopMetal1 strap across a dummy unit takes the floating-gate parasitic over the 2.5 fF budget.
      - The gate's via stack comes down in a gap of the array beside its units.
      - Built in both arrays. TOP leaves through a via stack in a gap to a Metal1 pin, and its TopMetal1 joins only neighbouring top plates of its own units (a test holds that no strap joins a terminal's unit to a dummy). The extracted arrays alone still give TOP 4.04 fF (cmim_array_2_1) and 7.83 fF (cmim_array_4_1_1_1) to the dummies and the substrate, from the top plates beside the dummy ring, in the ``cmim_array_ratio`` bench of the ``signoff/primitives.toml`` run in ``.ci/run`` at commit 60bae25. So the 2.5 fF budget is not met by the arrays as drawn, and the stages must be sized on the extracted parasitic.
+
+Findings of the fourth review
+=============================
+
+The fourth review read the landed arrays, rings and rule checks against the plan, and then the changed plan against the next issues. Its findings bear on the floating-gate stages, of which the inverter 1/4 (quarter_inverter) is now built as the first block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 32 35
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Status
+   * - F1
+     - The arrays alone put 4.0 fF (2:1) and 7.8 fF (4:1:1:1) on their top plates, so a 2.5 fF budget for a whole gate cannot hold.
+     - The stages are sized on the parasitic of their extracted netlists, and only what sizing cannot take out is held small.
+     - Partly built. quarter_inverter's extracted gate carries 9.26 fF of wiring and coupling (README, Blocks, from ``make extracted`` at commit f79f0fb). The sizing on it comes with the threshold bench, and the threshold rows ``adc3:spec:transition_error_tt`` and ``adc3:spec:transition_error`` hold the result.
+   * - F2
+     - signoff's lvs refuses both ring cells, which hold no device.
+     - Confirmed ``tool:`` rows for the two rings, the ring-closure check in their place, and each ring matched inside the blocks that hold it.
+     - Built. ``primitives:lvs:substrate_ring`` and ``primitives:lvs:nwell_ring`` stand as ``tool:`` rows. quarter_inverter_ring is matched inside quarter_inverter by the lvs of ``signoff/adc3.toml``.
+   * - F3
+     - The gate must leave the array's gap to reach an inverter beside the array, which a ban on every route under an array forbids.
+     - The gate is the one route allowed under an array, on Metal1 or Metal2 under dummy units.
+     - Built in quarter_inverter. ``test_gate_is_the_only_route_under_the_array`` in ``tests/test_block.py`` holds that the block puts nothing but the gate's Metal2 under the array's plates. The extracted coupling report comes with the sizing.
+   * - F4
+     - Every exit from the arrays' gaps passes under an input strip or bus.
+     - The gate crosses its own stage's input once, at a right angle, and the report shows the coupling.
+     - Built in quarter_inverter. ``test_gate_crosses_its_input_once_at_a_right_angle`` holds one crossing of A's Metal4 strip and none of its bus. The block adds 0.03 fF from the gate to VIN_UP over the array's own 1.43 fF (README, Blocks).
+   * - F5
+     - ``signoff extract`` in ``make`` would stop the build of an lvs fault, which then counts as not caught.
+     - Extraction has its own target, ``make extracted``, which ``make check`` calls.
+     - Built. The faults check of ``signoff/adc3.toml`` catches refresh_switch_open by lvs, and that of ``signoff/primitives.toml`` catches strap_open, both built with plain ``make``.
+   * - F6
+     - Listing the ring as a cell of ``adc3.toml`` would bring back the lvs refusal with no row to cover it.
+     - The block's netlist gives a ring no X line, and the configuration does not list it.
+     - Built. ``signoff/adc3.toml`` lists quarter_inverter, inverter_comparator, cmim_array_2_1 and reset_switch_p, and ``test_netlist_is_the_expected_one`` holds the block's netlist line by line.
+   * - F7
+     - guard_ring_broken cannot be caught on the block, because the ring-closure check reads only ring descriptions.
+     - The check reads a block description too, checks each ring instance in the block's coordinates, and proves that the instances meant to be inside lie in its inner box.
+     - Built. The planted fault guard_ring_broken runs the block mode on quarter_inverter.
+   * - F8
+     - A 10% spread of the 2:1 stages' parasitic moves their thresholds by 3.1 mV.
+     - What sizing cannot take out is held under 0.03 LSB at the input.
+     - Not built. The sizing report at the corners comes with the threshold bench (``unbuilt:adc3:cell/threshold_inverters``), and the threshold rows hold the result.

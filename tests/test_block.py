@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from dendrite import Block, DescriptionError, load_all, magic
-from dendrite.layout import block as block_layout, drawing_for
+from dendrite.layout import block as block_layout, cmim_array, drawing_for
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocks_refused"
@@ -122,6 +122,26 @@ def test_gate_is_the_only_route_under_the_array(stage):
                 gate += region
     # the gate leaves the gap west and crosses A's Metal4 strip once
     assert gate.merged().count() == 1
+
+
+def test_gate_crosses_its_input_once_at_a_right_angle(stage):
+    block, drawings = stage
+    drawn = block_layout.drawing(block, drawings)
+    placed = block_layout.place(block, drawings)
+    array = drawings["cmim_array_2_1"]
+
+    # A's Metal4 strips start at A's bus; the strips of the buses below it only pass over it
+    bus = next(rect for port, layer, rect in array.labels if port == "A")
+    strips = db.Region([db.Box(*placed["array"].rect(rect)) for layer, rect in array.paint
+                        if layer == "metal4" and bus[1] - 50 <= rect[1] <= bus[3] and rect[3] - rect[1] > 1000])
+    buses = db.Region(db.Box(*placed["array"].rect(bus)))
+    gate = db.Region([db.Box(*rect) for layer, rect in drawn.paint if layer == "metal2"])
+
+    crossings = (gate & strips).merged()
+    assert crossings.count() == 1 and (gate & buses).is_empty()
+    box = crossings.bbox()
+    # the 0.2 um gate wire runs east to west under a 0.3 um strip that runs north to south
+    assert (box.width(), box.height()) == (cmim_array.STRIP, block_layout.GATE)
 
 
 def test_each_port_is_labelled_once_on_its_track(stage):

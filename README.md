@@ -11,9 +11,17 @@ A fresh machine needs two commands, run from the top of the repository:
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages that the library imports (Jinja2, NumPy, the klayout module, pytest), and builds every view of every cell into `build/` |
-| `make check` | runs pytest, the ring-closure and common-centroid checks on every built ring and array, the latch-up and wide-metal checks on every built GDS, then `signoff run` on each configuration, and prints `signoff/pending` |
+| `make check` | writes the extracted netlists (`make extracted`), runs pytest, the ring-closure check on every built ring and on every block that holds a ring, the common-centroid check on every array, the latch-up and wide-metal checks on every built GDS, then `signoff run` on each configuration, and prints `signoff/pending` |
 
-`.ci/run` does the same on a clean clone and fails when any of it fails. `make views` copies the built SPICE and LEF views into `views/` for a commit, and signoff's rebuilt check compares the committed copies with the ones just built.
+`.ci/run` does the same on a clean clone and fails when any of it fails.
+
+| View | Written by | Where |
+|---|---|---|
+| SPICE subcircuit | `make` (Jinja2) | `build/spice/`, copied to `views/spice/` by `make views` |
+| Magic Tcl, GDS and LEF | `make` (dendrite.magic, then Magic) | `build/tcl/`, `build/gds/`, `build/lef/`, the LEF copied to `views/lef/` |
+| extracted netlist | `make extracted` (`signoff extract` on each configuration) | `build/extracted/CELL.spice` |
+
+signoff's rebuilt check compares the committed views with the ones just built. `signoff extract` refuses a layout that does not match its schematic, so the extracted netlists have a target of their own. The plain `make`, which every planted fault rebuilds with, stays free of it, because an lvs fault would otherwise stop its own build, and signoff counts a crash as no catch.
 
 The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command.
 
@@ -24,8 +32,9 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 | Configuration | Cells |
 |---|---|
 | `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
+| `signoff/adc3.toml` | quarter_inverter, and the cells in it that hold a device: inverter_comparator, cmim_array_2_1, reset_switch_p |
 
-signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports.
+signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports. Inside a block a ring is wiring, so the block's netlist gives it no X line, `signoff/adc3.toml` does not list it, and the block's own lvs matches its loop as part of VSS.
 
 The `*.limits.toml` files and the rows of `signoff/pending` are copies of the locked specification (`rsync -rl --exclude pending ../shared/lock/ .`), and `signoff run` compares them.
 
@@ -92,16 +101,20 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | ring_loop_gap | the east side of every ring loop starts one grid step (5 nm) above the south side | the ring-closure check (`ring open`) |
 | substrate_tie_dropped | the VSS rail of the inverters and the transmission gate is drawn without its p+ tie | the latch-up check on inverter_comparator (`no pSD-PWell tie`) |
 | cmim_plate_space_cut | the array writer places units 0.015 um inside the pitch, so the 7 um bottom plates are 0.235 um apart (measured as above) | the wide-metal check on cmim_array_2_1 (`M5.e`), which the kit's deck does not see |
+| guard_ring_broken (adc3) | quarter_inverter_ring, the ring round the inverter 1/4 and its reset switch, leaves a 0.1 um gap in its Activ and Metal1 loops, which lvs does not see because the loop is still one piece | the ring-closure check on quarter_inverter (`ring open`) |
+| cap_spacing_cut (adc3) | cmim_array_2_1, the array of the inverter 1/4, gets a 7.2 um pitch (its description's floor is cut to let it through), so its bottom plates are 0.2 um apart | drc (M5.b) |
+| refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `dendrite/` | the library: descriptions, the netlist and Magic writers, the analysis |
-| `dendrite/layout/` | Magic writers of the ring and capacitor-array families |
+| `dendrite/layout/` | the drawing and its rule table, one module a layout family (stack, inverter, transmission gate, reset switch, cap array, ring) and the block writer |
 | `dendrite/checks/` | the ring-closure, common-centroid, latch-up and wide-metal checks |
 | `dendrite/templates/` | Jinja2 templates of the SPICE subcircuits |
 | `cells/primitives/` | one description per primitive cell |
+| `cells/adc3/` | the blocks of the converter and the leaves that only they use (a stage's own ring) |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `views/` | generated SPICE and LEF views, each with a first line naming its generator |
@@ -143,6 +156,57 @@ A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand f
 These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.12 fF of the 7.83 fF of cmim_array_4_1_1_1). The floating-gate stages must therefore take the parasitic from the extracted netlist.
 
 A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
+
+## Blocks
+
+A block places leaf cells as instances and joins their pins with named nets. Its description gives each instance (a name, the cell, a row, the order within the row, and an orientation, `N` as drawn or `FN` mirrored about the cell's vertical axis), the row height, the space between neighbours, the ports in order, and each net as the `instance.PIN` strings it joins. An instance may also name a ring instance that it sits inside. This is the inverter 1/4 stage:
+
+```python
+cell = Block(
+    "quarter_inverter",
+    port_order=("VIN_UP", "RESETB", "OUT", "VDD", "VSS"),
+    row_height=40.0,
+    space=1.0,
+    gate="GATE",
+    instances=(
+        Instance("ring", "quarter_inverter_ring", row=0, order=0),
+        Instance("array", "cmim_array_2_1", row=0, order=1),
+        Instance("reset", "reset_switch_p", inside="ring", order=0),
+        Instance("inverter", "inverter_comparator", inside="ring", order=1, orientation="FN"),
+    ),
+    nets={
+        "GATE": ("array.TOP", "inverter.A", "reset.D"),
+        "VIN_UP": ("array.A",),
+        "RESETB": ("reset.RESETB",),
+        "OUT": ("inverter.Y",),
+        "VDD": ("array.B", "inverter.VDD", "reset.VDD", "ring.VDD"),
+        "VSS": ("array.VSS", "inverter.VSS", "ring.VSS"),
+    },
+)
+```
+
+Rows are stacked from the bottom at the row height, and the cells of a row are placed from the left, each one `space` past the last, with the bottom of its drawn shapes on the row's baseline. The cells inside a ring go in one row along the top of the ring's inner box, so that their VDD rails line up. The writer puts each sub-cell's origin exactly where this places it (`getcell NAME child 0 0 parent X Y`, since a bare `getcell` aligns the sub-cell's box, implants included, and misplaces it), and a test reads every origin back from the GDS.
+
+A description is refused, with the file and the field named and nothing written, for an unknown cell, a pin that its cell lacks, a pin on two nets, a pin on no net, a port on no net, a net that joins a single pin and is no port, two instances that overlap, an instance that does not fit its ring's inner box, and a few malformed entries (a repeated instance name, two instances in one place, an unknown orientation).
+
+The netlist gives every instance an X line, except a ring, which holds no device. Its loop is part of the block's VSS net and its crossing part of VDD, and the block's own lvs matches both. The routes keep to the layer plan below, and the result is the same on every run.
+
+| Net | Route |
+|---|---|
+| the floating gate | Metal2 from the array's TOP pin in its gap, west under the dummies (crossing A's Metal4 strip once, at a right angle), down beside the array, then across the ring's east side to the inverter's gate and the switch's drain. No other route passes under the array |
+| a pin inside a ring | Metal2 across the ring's south side to a via stack just outside it. A pin of the ring's own net lands on the loop instead, and a pin of the net the ring carries (VDD) joins the ring's inner crossing pad |
+| every other net | a via stack on the pin, a Metal4 drop, and one Metal3 track a net in the channel below the row. A net whose pins are all in one cell stays in that cell. Ports are labelled on their tracks |
+
+The writer refuses a layout whose route would come closer than 0.21 um to a shape of another net on Metal2, Metal3 or Metal4, or that finds no free place for a drop, and names the net and the pin.
+
+| Port of quarter_inverter | Direction | Description |
+|---|---|---|
+| VIN_UP | input | Vin_up, on the array's two A units |
+| RESETB | input | low: the gate is parked at VDD; high: the gate floats |
+| OUT | output | the inverter's output |
+| VDD, VSS | supply | VDD also drives the array's B unit, the stage's reference |
+
+quarter_inverter is 38.08 × 36.24 um (1,380 um², of which the array is 931 um²), from its LEF. The extracted netlist of `make extracted` at commit f79f0fb gives the gate 9.26 fF of wiring and coupling (6.48 fF to VSS, 1.46 fF to VIN_UP, 1.18 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB) beside its three 5.8 um units (154.2 fF at typ, three times the 51.39 fF above) and the devices' own capacitance, which the models give. Of the coupling to VIN_UP and VDD, 1.43 fF and 0.65 fF are the array's own, as in its extracted netlist alone, and the block adds 0.03 fF to VIN_UP where the gate crosses A's strip. The sizing report will break the gate's parasitic into its parts and size the stage on it.
 
 ## Adding a cell
 
