@@ -10,8 +10,8 @@ import klayout.db as db
 
 # GDS layer and datatype of the kit's drawing layers, and of the text that Magic writes for labels
 LAYERS = {
-    "Activ": (1, 0), "nSD": (7, 0), "nSDblock": (7, 21), "pSD": (14, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "PWellblock": (46, 21), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "nSD": (7, 0), "nSDblock": (7, 21), "pSD": (14, 0), "Cont": (6, 0),
+    "NWell": (31, 0), "PWellblock": (46, 21), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0),
     "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "IND": (27, 0),

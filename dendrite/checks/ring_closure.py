@@ -8,8 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..description import GRID_UM, DescriptionError, Ring, load
-from . import CANT_RUN, FAIL, LAYERS, PASS, TEXT, CheckError, judge_files, read_layout
+from ..description import GRID_UM, Block, DescriptionError, Ring, load, load_all
+from ..layout.block import place
+from ..layout.drawing import UNIT_UM, Rect
+from . import CANT_RUN, FAIL, LAYERS, PASS, TEXT, CheckError, judge_files, read_layout, top_cell
 
 LOOP_LAYERS = ("Activ", "Cont", "Metal1")
 
@@ -17,14 +19,69 @@ LOOP_LAYERS = ("Activ", "Cont", "Metal1")
 # included, and a missing contact leaves at least 0.52 um.
 CONT_SPACE_UM = 0.22
 
-def read_ring(path: str | Path) -> Ring:
+# a block's nets, up to its Metal3 tracks and Metal4 drops
+NET_LAYERS = ("Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+NET_METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+
+# Magic grows these round diffusion, past the cell's drawn extent, so they don't count in an enclosure
+IMPLANTS = ("pSD", "nSD")
+
+
+def read_description(path: str | Path) -> Ring | Block:
+    """A ring, or a block with its leaf cells resolved."""
     try:
         cell = load(path)
+        if isinstance(cell, Block):
+            return read_block(Path(path), cell)
     except DescriptionError as error:
         raise CheckError(str(error)) from None
     if not isinstance(cell, Ring):
+        raise CheckError(f"{path}: {cell.name} is not a ring or a block (family {cell.family})")
+    return cell
+
+
+def read_ring(path: str | Path) -> Ring:
+    cell = read_description(path)
+    if not isinstance(cell, Ring):
         raise CheckError(f"{path}: {cell.name} is not a ring (family {cell.family})")
     return cell
+
+
+def description_folders(path: Path) -> list[Path]:
+    """Where a block's leaf descriptions are looked for: its own folder, then each folder of the project's cells/."""
+    folders = [path.resolve().parent]
+    for parent in path.resolve().parents:
+        if (parent / "cells").is_dir():
+            folders += sorted(folder for folder in (parent / "cells").iterdir() if folder.is_dir())
+            break
+    return folders
+
+
+def read_block(path: Path, block: Block) -> Block:
+    folders = description_folders(path)
+    leaves = []
+    for name in sorted({instance.cell for instance in block.instances}):
+        found = [folder / f"{name}.py" for folder in folders if (folder / f"{name}.py").is_file()]
+        if not found:
+            raise CheckError(f"{path}: no description of {name} beside the block or in the project's cells/")
+        leaves.append(found[0])
+    block = load_all([*leaves, path])[-1]
+
+    rings = [instance for instance in block.instances if isinstance(block.children[instance.cell], Ring)]
+    if not rings:
+        raise CheckError(f"{path}: {block.name} holds no ring")
+    for ring in rings:
+        own = own_port(block, ring.name)
+        if own not in block.port_order:
+            raise CheckError(f"{path}: {ring.name}.{block.children[ring.cell].ports[0]} is on {own}, "
+                             f"which is no port of {block.name}")
+    return block
+
+
+def own_port(block: Block, ring: str) -> str:
+    """The net that the block joins to the ring's own pin (VSS of a substrate ring)."""
+    cell = block.children[block.instance(ring).cell]
+    return block.pins()[(ring, cell.ports[0])]
 
 
 def layer_region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
@@ -118,26 +175,21 @@ def side_places(region: db.Region, inner: db.Region) -> list[db.Point]:
     return places or [box.center()]
 
 
-class RingCheck:
-    """One ring's cell in the GDS, against its description."""
+class LoopCheck:
+    """The loop layers of one ring round its inner box, in the coordinates that they are given in."""
 
-    def __init__(self, layout: db.Layout, ring: Ring):
-        self.ring = ring
-        self.layout = layout
-        self.cell = layout.cell(ring.name)
-        if self.cell is None:
-            raise CheckError(f"{ring.name}: no such cell in the GDS")
-        self.dbu = layout.dbu
-        self.grid = round(GRID_UM / self.dbu)
-        x0, y0, x1, y1 = (round(value / self.dbu) for value in ring.inner_box())
-        self.inner = db.Region(db.Box(x0, y0, x1, y1))
-        self.shapes = {name: layer_region(layout, self.cell, name) for name in LOOP_LAYERS}
+    def __init__(self, name: str, shapes: dict[str, db.Region], inner: db.Region, dbu: float):
+        self.name = name
+        self.shapes = shapes
+        self.inner = inner
+        self.dbu = dbu
+        self.grid = round(GRID_UM / dbu)
 
     def where(self, point: db.Point) -> str:
         return f"{point.x * self.dbu:.3f}, {point.y * self.dbu:.3f}"
 
     def failure(self, layer: str, what: str, places) -> list[str]:
-        return [f"{self.ring.name}: {layer}: {what} at {self.where(place)}"
+        return [f"{self.name}: {layer}: {what} at {self.where(place)}"
                 for place in sorted(places, key=lambda point: (point.x, point.y))]
 
     def reaching(self, layer: str) -> list[str]:
@@ -157,6 +209,49 @@ class RingCheck:
         if self.closed(layer):
             return []
         return self.failure(layer, "ring open", gap_places(self.loop_shapes(layer), self.inner, self.grid))
+
+    def loop_failures(self) -> list[str]:
+        out = []
+        for layer in LOOP_LAYERS:
+            out += self.reaching(layer) + self.opening(layer)
+        return out
+
+    def loop_points(self, layer: str) -> list[db.Point]:
+        """A point on each closed loop of a layer, none when the loop is open."""
+        found = []
+        for loop in loops(self.shapes[layer], self.inner):
+            # the bbox centre of a loop lies in its hole, so the point goes into its largest trapezoid
+            piece = max(loop.decompose_trapezoids(), key=lambda part: part.area())
+            points = list(piece.each_point())
+            found.append(db.Point(round(sum(point.x for point in points) / len(points)),
+                                  round(sum(point.y for point in points) / len(points))))
+        return found
+
+    def loop_nets(self, extractor: db.LayoutToNetlist, region: db.Region,
+                  layer: str) -> list[tuple[int, db.Point]]:
+        """Net and a point of each closed loop of a layer."""
+        found = []
+        for point in self.loop_points(layer):
+            net = extractor.probe_net(region, point)
+            if net is None:
+                raise CheckError(f"{self.name}: {layer}: no net found inside the loop at {self.where(point)}")
+            found.append((net.cluster_id, point))
+        return found
+
+
+class RingCheck(LoopCheck):
+    """One ring's cell in the GDS, against its description."""
+
+    def __init__(self, layout: db.Layout, ring: Ring):
+        self.ring = ring
+        self.layout = layout
+        self.cell = layout.cell(ring.name)
+        if self.cell is None:
+            raise CheckError(f"{ring.name}: no such cell in the GDS")
+        dbu = layout.dbu
+        x0, y0, x1, y1 = (round(value / dbu) for value in ring.inner_box())
+        super().__init__(ring.name, {name: layer_region(layout, self.cell, name) for name in LOOP_LAYERS},
+                         db.Region(db.Box(x0, y0, x1, y1)), dbu)
 
     def ports(self) -> list[str]:
         """Every label on metal, the ring's own port on the net of the Metal1 loop with every closed Activ and
@@ -182,7 +277,7 @@ class RingCheck:
 
         # An open Metal1 loop already fails the ring, and it has no one net to hold the own port to. The own
         # port's labels are then only held to one net among themselves, and a short is judged against that net.
-        metal_loops = self.loop_nets(extractor, layers, "Metal1")
+        metal_loops = self.loop_nets(extractor, layers["Metal1"], "Metal1")
         ring_nets = {net for net, _ in metal_loops}
         if ring_nets:
             places = {}
@@ -207,7 +302,8 @@ class RingCheck:
         # every loop on the own port's net
         own_nets = {net for name, _, _, net in on_metal if name == own and net in ring_nets}
         if len(own_nets) == 1 and metal_loops:
-            for layer, found in (("Metal1", metal_loops), ("Activ", self.loop_nets(extractor, layers, "Activ"))):
+            activ_loops = self.loop_nets(extractor, layers["Activ"], "Activ")
+            for layer, found in (("Metal1", metal_loops), ("Activ", activ_loops)):
                 failures += self.failure(layer, f"loop apart from {own}",
                                          [place for net, place in found if net not in own_nets])
 
@@ -242,26 +338,8 @@ class RingCheck:
                 out.append((text.string, metal, text.position(), None if net is None else net.cluster_id))
         return out
 
-    def loop_nets(self, extractor: db.LayoutToNetlist, layers: dict, layer: str) -> list[tuple[int, db.Point]]:
-        """Net and a point inside of each closed loop of a layer, none when the loop is open."""
-        found = []
-        for loop in loops(self.shapes[layer], self.inner):
-            # the bbox centre of a loop lies in its hole, so the probe goes into its largest trapezoid
-            piece = max(loop.decompose_trapezoids(), key=lambda part: part.area())
-            points = list(piece.each_point())
-            inside = db.Point(round(sum(point.x for point in points) / len(points)),
-                              round(sum(point.y for point in points) / len(points)))
-            net = extractor.probe_net(layers[layer], inside)
-            if net is None:
-                raise CheckError(f"{self.ring.name}: {layer}: no net found inside the loop at {self.where(inside)}")
-            found.append((net.cluster_id, inside))
-        return found
-
     def failures(self) -> list[str]:
-        out = []
-        for layer in LOOP_LAYERS:
-            out += self.reaching(layer) + self.opening(layer)
-        return out + self.ports()
+        return self.loop_failures() + self.ports()
 
 
 def check_ring(layout: db.Layout, ring: Ring) -> list[str]:
@@ -269,26 +347,232 @@ def check_ring(layout: db.Layout, ring: Ring) -> list[str]:
     return RingCheck(layout, ring).failures()
 
 
+# block mode
+
+class DrawnExtent:
+    """Stands in for a leaf's Drawing in place(): the box of the leaf's drawn shapes in the GDS, in 5 nm units."""
+
+    def __init__(self, box: db.Box, dbu: float):
+        self.box = box
+        self.dbu = dbu
+
+    def extent(self) -> Rect:
+        return tuple(round(value * self.dbu / UNIT_UM) for value in (self.box.left, self.box.bottom,
+                                                                      self.box.right, self.box.top))
+
+
+def drawn_box(layout: db.Layout, cell: db.Cell) -> db.Box:
+    """Box of every shape of the cell and below it, but the implants and the labels."""
+    implants = {layout.find_layer(*LAYERS[name]) for name in IMPLANTS}
+    region = db.Region()
+    for index in layout.layer_indexes():
+        if index not in implants:
+            region.insert(db.Region(cell.begin_shapes_rec(index)))
+    if region.is_empty():
+        raise CheckError(f"{cell.name}: no drawn shapes in the GDS")
+    return region.bbox()
+
+
+class BlockCheck:
+    """Each ring instance of a block in the block's GDS: its loops in place, the instances that it should
+    hold, and the net of its loop."""
+
+    def __init__(self, layout: db.Layout, block: Block, path: str | Path = "GDS"):
+        self.block = block
+        self.layout = layout
+        self.dbu = layout.dbu
+        self.top = top_cell(layout, path)
+        if self.top.name != block.name:
+            raise CheckError(f"{path}: the top cell is {self.top.name}, the description is {block.name}")
+        self.rings = [instance for instance in block.instances if isinstance(block.children[instance.cell], Ring)]
+        if not self.rings:
+            raise CheckError(f"{block.source}: {block.name} holds no ring")
+        self.placed = self.match()
+
+    def match(self) -> dict[str, tuple[db.Cell, db.ICplxTrans]]:
+        """Cell and placement in the GDS of every instance of the description.
+
+        Instances are matched by cell, and a cell placed more than once by the nearest origin to the one
+        that place() gives, nearest pair first."""
+        found: dict[str, list[tuple[db.Cell, db.ICplxTrans]]] = {}
+        for instance in self.top.each_inst():
+            for trans in instance.cell_inst.each_cplx_trans():
+                found.setdefault(instance.cell.name, []).append((instance.cell, trans))
+        for instance in self.block.instances:
+            if instance.cell not in found:
+                kind = "ring instance" if isinstance(self.block.children[instance.cell], Ring) else "instance"
+                raise CheckError(f"{self.block.name}: {kind} {instance.name} ({instance.cell}): no instance of "
+                                 f"{instance.cell} in the GDS")
+
+        extents = {name: DrawnExtent(drawn_box(self.layout, placements[0][0]), self.dbu)
+                   for name, placements in found.items()}
+        try:
+            expected = place(self.block, extents)
+        except DescriptionError as error:
+            raise CheckError(f"{self.block.name}: the drawn boxes of the leaves in the GDS can't be placed: "
+                             f"{error}") from None
+
+        matched = {}
+        for name in sorted({instance.cell for instance in self.block.instances}):
+            wanted = [instance.name for instance in self.block.instances if instance.cell == name]
+            pairs = []
+            for instance in wanted:
+                x, y = (round(value * UNIT_UM / self.dbu) for value in (expected[instance].x, expected[instance].y))
+                for index, (_, trans) in enumerate(found[name]):
+                    pairs.append(((trans.disp.x - x) ** 2 + (trans.disp.y - y) ** 2, instance, index))
+            taken = set()
+            for _, instance, index in sorted(pairs):
+                if instance not in matched and index not in taken:
+                    matched[instance] = found[name][index]
+                    taken.add(index)
+            for instance in wanted:
+                if instance not in matched:
+                    kind = "ring instance" if isinstance(self.block.children[name], Ring) else "instance"
+                    count = len(found[name])
+                    raise CheckError(f"{self.block.name}: {kind} {instance} ({name}): the GDS holds {count} "
+                                     f"instance{'s' * (count != 1)} of {name}, the description {len(wanted)}")
+        return matched
+
+    def loops(self, ring: str) -> LoopCheck:
+        """The ring instance's own loop layers and inner box, in the block."""
+        cell, trans = self.placed[ring]
+        shapes = {name: layer_region(self.layout, cell, name).transformed(trans) for name in LOOP_LAYERS}
+        inner = db.Box(*(round(value / self.dbu) for value in self.block.children[cell.name].inner_box()))
+        return LoopCheck(f"{self.block.name}: {ring}", shapes, db.Region(inner.transformed(trans)), self.dbu)
+
+    def contents(self, ring: str) -> list[str]:
+        return [instance.name for instance in self.block.instances if instance.inside == ring]
+
+    def outside(self, ring: str, inner: db.Box) -> list[str]:
+        """How far each instance meant to be inside reaches past the inner box, by its drawn shapes."""
+        failures = []
+        for name in self.contents(ring):
+            cell, trans = self.placed[name]
+            box = drawn_box(self.layout, cell).transformed(trans)
+            reach = {"west": inner.left - box.left, "east": box.right - inner.right,
+                     "south": inner.bottom - box.bottom, "north": box.top - inner.top}
+            failures += [f"{self.block.name}: {ring}: {name} ({cell.name}) reaches {distance * self.dbu:.3f} um "
+                         f"past the inner box on the {side}" for side, distance in reach.items() if distance > 0]
+        return failures
+
+    def extract(self) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+        """Nets of the flattened block from Activ to Metal4, with the diffusion cut at every gate."""
+        layout = self.layout
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, self.top, []))
+
+        def layer(name: str) -> db.Region:
+            index = layout.find_layer(*LAYERS[name])
+            return extractor.make_layer(index if index is not None else layout.layer(), name)
+
+        layers = {name: layer(name) for name in NET_LAYERS}
+        # Activ runs on under a gate, which would join each transistor's source to its drain
+        layers["Activ"] = layers["Activ"] - layer("GatPoly")
+        extractor.register(layers["Activ"], "diffusion")
+        for name in NET_LAYERS:
+            extractor.connect(layers[name])
+        for first, second in zip(NET_LAYERS, NET_LAYERS[1:]):
+            extractor.connect(layers[first], layers[second])
+        extractor.extract_netlist()
+        return extractor, layers
+
+    def labels(self, extractor: db.LayoutToNetlist, layers: dict) -> list[tuple[str, str, db.Point, int | None]]:
+        """(label, metal, place, net) of the block's own labels, with no net on no metal."""
+        out = []
+        for metal in NET_METALS:
+            index = self.layout.find_layer(*TEXT[metal])
+            if index is None:
+                continue
+            for text in db.Texts(self.top.shapes(index)).each():
+                net = extractor.probe_net(layers[metal], text.position())
+                out.append((text.string, metal, text.position(), None if net is None else net.cluster_id))
+        return out
+
+    def where(self, point: db.Point) -> str:
+        return f"{point.x * self.dbu:.3f}, {point.y * self.dbu:.3f}"
+
+    def label_failures(self, labels: list) -> list[str]:
+        return [f"{self.block.name}: {metal}: {name} on no metal at {self.where(place)}"
+                for name, metal, place, net in labels if net is None]
+
+    def net_failures(self, loop: LoopCheck, own: str, extractor: db.LayoutToNetlist, layers: dict,
+                     labels: list) -> list[str]:
+        """Every closed Metal1 and Activ loop on the net of each label of the own port, and on no other port."""
+        own_nets = {net for name, _, _, net in labels if name == own and net is not None}
+        if not own_nets:
+            return [f"{loop.name}: {own}: no label of the block on metal from Metal1 to Metal4"]
+        failures = []
+        loop_nets = set()
+        for layer in ("Metal1", "Activ"):
+            found = loop.loop_nets(extractor, layers[layer], layer)
+            loop_nets |= {net for net, _ in found}
+            failures += loop.failure(layer, f"loop apart from {own}",
+                                     [place for net, place in found if {net} != own_nets])
+        for name in sorted({name for name, *_ in labels} - {own}):
+            failures += loop.failure("Metal1", f"ring shorted to {name}",
+                                     [place for label, _, place, net in labels if label == name and net in loop_nets])
+        return failures
+
+    def rings_judged(self) -> list[tuple[str, list[str]]]:
+        """(ring instance, its failures) in the description's order, after the block's labels on no metal."""
+        extractor, layers = self.extract()
+        labels = self.labels(extractor, layers)
+        judged = [("", self.label_failures(labels))]
+        for ring in self.rings:
+            own = own_port(self.block, ring.name)
+            loop = self.loops(ring.name)
+            failures = loop.loop_failures() + self.outside(ring.name, loop.inner.bbox())
+            failures += self.net_failures(loop, own, extractor, layers, labels)
+            judged.append((ring.name, failures))
+        return judged
+
+    def failures(self) -> list[str]:
+        return [failure for _, found in self.rings_judged() for failure in found]
+
+    def lines(self) -> tuple[list[str], bool]:
+        """Printed lines: each failure, or a line for each ring that passed."""
+        out = []
+        failed = False
+        for ring, failures in self.rings_judged():
+            out += failures
+            failed |= bool(failures)
+            if ring and not failures:
+                held = self.contents(ring)
+                out.append(f"{self.block.name}: {ring}: ring closed on {', '.join(LOOP_LAYERS)}, "
+                           f"on {own_port(self.block, ring)}" + (f", holding {', '.join(held)}" if held else ""))
+        return out, failed
+
+
+def check_block(layout: db.Layout, block: Block, path: str | Path = "GDS") -> list[str]:
+    """Failures of every ring instance of a block, empty when each is closed, holds its instances and is on
+    its port."""
+    return BlockCheck(layout, block, path).failures()
+
+
 def check(gds: str | Path, description: str | Path) -> list[str]:
-    ring = read_ring(description)
-    return check_ring(read_layout(gds), ring)
+    cell = read_description(description)
+    if isinstance(cell, Block):
+        return check_block(read_layout(gds), cell, gds)
+    return check_ring(read_layout(gds), cell)
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m dendrite.checks.ring_closure",
-        description="Check that each guard ring is closed on Activ, Cont and Metal1 around its inner box.",
+        description="Check that each guard ring is closed on Activ, Cont and Metal1 around its inner box. Given a "
+                    "block, check each ring instance in place, the instances inside it and the net of its loop.",
         epilog=f"Exit {PASS} when every ring is closed, {FAIL} when one is not, {CANT_RUN} when one can't be checked.")
     parser.add_argument("pairs", nargs="+", metavar="GDS DESCRIPTION")
     args = parser.parse_args(argv)
     if len(args.pairs) % 2:
-        parser.error("give a GDS and a description for every ring")
+        parser.error("give a GDS and a description for every ring or block")
 
     def judge(pair: tuple[str, str]) -> tuple[list[str], bool]:
         gds, description = pair
-        ring = read_ring(description)
-        failures = check_ring(read_layout(gds), ring)
-        return failures or [f"{ring.name}: ring closed on {', '.join(LOOP_LAYERS)}"], bool(failures)
+        cell = read_description(description)
+        if isinstance(cell, Block):
+            return BlockCheck(read_layout(gds), cell, gds).lines()
+        failures = check_ring(read_layout(gds), cell)
+        return failures or [f"{cell.name}: ring closed on {', '.join(LOOP_LAYERS)}"], bool(failures)
 
     return judge_files("ring_closure", zip(args.pairs[::2], args.pairs[1::2]), judge)
 

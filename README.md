@@ -67,11 +67,14 @@ Four geometric checks in KLayout Python read built GDS files. The ring-closure a
 | Command | Proves | Exit |
 |---|---|---|
 | `python -m dendrite.checks.ring_closure GDS DESCRIPTION ...` | Activ, the contact row and Metal1 each form one closed loop around the inner box, nothing of them reaches into it, every label lies on Metal1 or Metal2, each port's labels are on one net (through Activ, Cont, Metal1, Via1 and Metal2), the ring's own port (VSS of substrate_ring, VDD of nwell_ring) and every closed Activ and Metal1 loop are on the net of the Metal1 loop, and the crossing is apart from the ring | 0 closed, 1 open or shorted, 3 can't run |
+| `python -m dendrite.checks.ring_closure BLOCK_GDS BLOCK_DESCRIPTION ...` | for each ring instance of a block, as the block's GDS places it: its own Activ, Cont and Metal1 loops are closed round its inner box, every instance that the description puts inside it lies within that box, and its closed Activ and Metal1 loops are on the net of the block port that the description joins to the ring's own pin (traced from Activ to Metal4) and apart from every other port | 0 pass, 1 fail, 3 can't run |
 | `python -m dendrite.checks.common_centroid GDS DESCRIPTION ...` | every unit's plates are on its terminal and TOP (or both on VSS for a dummy), each terminal has its unit count, each terminal's centroid is within one pitch of the array centre, every edge site holds a dummy, and every inner unit stands on the site that the placement gives its terminal | 0 pass, 1 fail, 2 can't run |
 | `python -m dendrite.checks.latchup_tie_distance GDS ...` | LU.b: every point of N+ Activ outside an n-well lies within 20 um, Euclidean, of a pSD-PWell tie. Each piece of N+ beyond 20 um is reported with its farthest distance (to 1 nm) and its place, then the worst | 0 met, 1 violated, 3 can't run |
 | `python -m dendrite.checks.wide_metal_spacing GDS ...` | M1.e (0.22 um beside a Metal1 line wider than 0.3 um), M2.e to M5.e (0.24 um beside a line wider than 0.39 um), each over a parallel run above 1 um, M1.f to M5.f (0.6 um where width and run both pass 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um over a run above 50 um). Each violation is reported with its space, run and place, then each rule's least space | 0 met, 1 violated, 3 can't run |
 
 A missing or garbled GDS, a missing cell or layer, or a description of the wrong kind can't be checked, and fails. The contacts of a ring count as a closed row when they merge after growing by half of 0.22 um, which is more than the widest space the writer draws (0.215 um, the largest that `test_contact_space_covers_every_ring_the_writer_draws` finds over its sweep of inner boxes and widths) and less than half the gap a missing contact leaves (0.16 + 2 × 0.18 = 0.52 um by hand).
+
+In a block, an instance inside a ring is judged by the box of its drawn shapes, every layer but pSD and nSD, because Magic grows those implants past the extent that the block writer places by. The instances of the GDS are matched to the description by cell, and a cell placed more than once by the origin nearest to the one that `dendrite.layout.block.place` gives with those boxes. The leaf descriptions of a block are looked for beside it, then in each folder of `cells/`. The nets are traced with Activ cut at every gate, so that a transistor does not join its source to its drain. A block with no ring, a ring whose own pin is on no port, and a GDS that lacks an instance of the description can't be checked.
 
 The latch-up check derives its layers as the kit's deck does: N+ Activ is Activ without pSD or nSD block, and a tie is Activ under pSD, both outside NWell and PWell block. The deck also cuts a 1 nm border of DigiSub from the p-well, which this check does not read, because no cell draws DigiSub. It grows the ties by a 720-vertex polygon that lies inside the 20 um circle and less than 0.32 nm short of it (`test_circle_lies_inside_and_close_to_the_true_circle` measures every edge), so no point beyond 20 um passes. The wide part of a metal layer is what an opening by half the rule's width leaves, so a line of exactly 0.30 um is not wide for M1.e and one of 0.305 um is. TopMetal2 under the inductor marker is left out of the wide part of TM2.bR, as the kit's deck leaves it out.
 
