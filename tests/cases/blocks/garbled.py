@@ -1,0 +1,6 @@
+from dendrite import Block, Instance
+
+cell = Block(
+    "garbled",
+    port_order=("A", "VSS"
+    instances=
