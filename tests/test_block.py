@@ -190,3 +190,22 @@ def test_every_block_with_a_ring_is_in_the_ring_check():
     holding = [cell.name for cell in cells
                if isinstance(cell, Block) and any(child.family == "ring" for child in cell.children.values())]
     assert holding and sorted(holding) == sorted(listed)
+
+
+def test_ring_check_sees_the_leaves_as_the_writer_draws_them(stage, stage_gds):
+    # the ring check places by each leaf's drawn box in the GDS, which must be the writer's extent
+    from dendrite.checks import ring_closure
+
+    block, drawings = stage
+    layout = ring_closure.read_layout(stage_gds / "gds" / "quarter_inverter.gds")
+    for name in block.children:
+        extent = ring_closure.DrawnExtent(ring_closure.drawn_box(layout, layout.cell(name)), layout.dbu).extent()
+        assert extent == drawings[name].extent(), name
+
+
+def test_ring_check_passes_the_stage(stage_gds):
+    done = subprocess.run([sys.executable, "-m", "dendrite.checks.ring_closure",
+                           str(stage_gds / "gds" / "quarter_inverter.gds"), str(STAGE)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "ring closed on Activ, Cont, Metal1, on VSS, holding reset, inverter" in done.stdout
