@@ -61,9 +61,15 @@ def edit(source: Path, case: dict, out: Path) -> db.DBox | None:
         top.shapes(layout.layer(*LAYERS[add["layer"]])).insert(box)
         changed.insert(box)
 
+    # a move is given either as a distance or as the x at which the instance's east edge must land, so that
+    # a case keeps its meaning when the leaf's width changes
     for move in case.get("move", []):
         placed = instance(top, move["instance"])
-        placed.transform(db.Trans(db.Vector(round(move["by"][0] / dbu), round(move["by"][1] / dbu))))
+        if "east_to" in move:
+            by = (round(move["east_to"] / dbu) - placed.bbox().right, 0)
+        else:
+            by = (round(move["by"][0] / dbu), round(move["by"][1] / dbu))
+        placed.transform(db.Trans(db.Vector(*by)))
 
     # an instance given a new origin, mirrored about its vertical axis or not
     for where in case.get("place", []):
