@@ -7,7 +7,8 @@ import pytest
 
 from dendrite import analysis, load
 from dendrite.analysis import (AnalysisError, SquareLaw, TableError, crossing, fit_square_law, pmos_k_for,
-                               pmos_width, read_table, simulated_switching_point, switching_point)
+                               pmos_width, read_table, simulated_switching_point, spice, switching_point)
+from dendrite.analysis.__main__ import main
 from dendrite.description import GRID_UM
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,7 +142,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_missing_ngspice_fails(monkeypatch):
-    monkeypatch.setattr(analysis, "NGSPICE", "ngspice-not-installed")
+    monkeypatch.setattr(spice, "NGSPICE", "ngspice-not-installed")
     with pytest.raises(AnalysisError):
         analysis.fit_device("sg13_lv_nmos", 0.15, 0.13, 0.6)
 
@@ -164,7 +165,7 @@ def test_an_error_in_control_fails():
 
 def test_committed_table_matches_a_fresh_fit(tmp_path):
     descriptions = [str(ROOT / "cells" / "primitives" / f"{name}.py") for name in INVERTERS]
-    assert analysis.main(["fit", *descriptions, "--table", str(tmp_path / "fresh.csv")]) == 0
+    assert main(["fit", *descriptions, "--table", str(tmp_path / "fresh.csv")]) == 0
     fresh, committed = read_table(tmp_path / "fresh.csv"), read_table()
     assert fresh.laws.keys() == committed.laws.keys()
     for key, fit in fresh.laws.items():
@@ -231,7 +232,7 @@ def test_table_estimate_is_the_square_law_of_its_own_fits(name):
 
 def test_vm_command_prints_the_estimate_and_the_sweep(capsys):
     descriptions = [str(ROOT / "cells" / "primitives" / f"{name}.py") for name in INVERTERS]
-    assert analysis.main(["vm", *descriptions, "--build", str(ROOT / "build")]) == 0
+    assert main(["vm", *descriptions, "--build", str(ROOT / "build")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(INVERTERS)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from dendrite import analysis, load
-from dendrite.analysis import (AnalysisError, ChargeCurve, GateModel, SquareLaw, read_charge, read_table,
+from dendrite.analysis import (AnalysisError, ChargeCurve, GateModel, SquareLaw, read_charge, read_table, spice,
                                switching_point)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -246,7 +246,7 @@ def test_a_plain_stage_has_no_release_and_no_floating_gate(comparator):
 
 
 def test_ngspice_runs_fail_without_ngspice(comparator, monkeypatch):
-    monkeypatch.setattr(analysis, "NGSPICE", "ngspice-not-installed")
+    monkeypatch.setattr(spice, "NGSPICE", "ngspice-not-installed")
     quarter = analysis.stage("quarter")
     with pytest.raises(AnalysisError):
         analysis.charge_sweep(comparator, analysis.RESET_PMOS)

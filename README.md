@@ -49,7 +49,7 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 
 ## Sizing
 
-The sizes come from `dendrite/analysis.py`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, and the thresholds at the corners.
+The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, and the thresholds at the corners.
 
 | Command | What it does |
 |---|---|
@@ -112,7 +112,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Folder | Content |
 |---|---|
-| `dendrite/` | the library: descriptions, the netlist and Magic writers, the analysis |
+| `dendrite/` | the library: descriptions, the netlist and Magic writers |
+| `dendrite/analysis/` | the hand analysis, one module a concern: ngspice runs and the corners (`spice`), square-law fits and switching points (`squarelaw`), the floating-gate model (`floating_gate`), the pmos sizing of the inverters (`sizing`), the sizing report (`report`) and the command line (`__main__`) |
 | `dendrite/layout/` | the drawing and its rule table, one module a layout family (stack, inverter, transmission gate, reset switch, cap array, ring) and the block writer |
 | `dendrite/checks/` | the ring-closure, common-centroid, latch-up and wide-metal checks |
 | `dendrite/templates/` | Jinja2 templates of the SPICE subcircuits |
