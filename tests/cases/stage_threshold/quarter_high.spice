@@ -1,0 +1,5 @@
+* Stand-in for quarter_inverter in tests: OUT falls at VIN_UP = 0.8829 V, and GATE steps down by 0.0023 V when RESETB rises
+.subckt quarter_inverter VIN_UP RESETB OUT VDD VSS
+BGATE GATE VSS V = v(VDD,VSS) - 0.0023 * v(RESETB,VSS) / v(VDD,VSS) - 2 / 3 * v(VDD,VIN_UP)
+BOUT OUT VSS V = v(VDD,VSS) / 2 * (1 - tanh((v(VIN_UP,VSS) - 0.8829) / 0.001))
+.ends quarter_inverter
