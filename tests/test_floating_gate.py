@@ -20,7 +20,7 @@ TRANSIENT_TOLERANCE_V = 0.003
 def linear_model(stage, vm, parasitic=0.0, unit=50e-15, release=0.0):
     """The model with a fixed parasitic to ground and no gate charge, for the hand formulas."""
     none = ChargeCurve.none(VDD)
-    return GateModel(analysis.stage(stage), VDD, vm, unit, parasitic * unit, none, none, release)
+    return GateModel(analysis.stage(stage), VDD, vm, unit, (("vss", parasitic * unit),), none, none, release)
 
 
 # hand formulas

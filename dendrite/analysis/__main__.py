@@ -87,6 +87,7 @@ def main(argv=None) -> int:
     report = commands.add_parser("report", help="size the floating-gate inverters and write the sizing report")
     report.add_argument("--cells", default="cells/primitives")
     report.add_argument("--out", default=str(REPORT))
+    report.add_argument("--extracted", default="build/extracted", help="the extracted blocks of the stages")
     report.add_argument("--corners", nargs="*", default=list(SPECIFIED_CORNERS))
     report.set_defaults(run=report_command)
 

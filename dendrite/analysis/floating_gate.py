@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,9 +16,12 @@ UNIT_SIDE_UM = 5.8
 # cap_cmim of the kit: area and perimeter terms at cap_typ, for the hand value of a unit
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
-# Wiring on a floating gate until the stages are extracted: about 0.3 fF of via stack
-# and 0.2 fF of top-plate straps in the gap of the array.
+# Wiring on a floating gate of a stage not yet extracted: about 0.3 fF of via stack and
+# 0.2 fF of top-plate straps in the gap of the array, all to ground.
 WIRING_F = 0.5e-15
+ESTIMATE = (("vss", WIRING_F),)
+# nets that load a gate besides its couplings, and their node in the model's decks
+FIXED_NETS = {"vss": "0", "vdd": "vdd", "output": "y", "reset": "ctl", "sample": "sample"}
 RESET_PMOS = Mos("sg13_lv_pmos", w=0.15, l=0.13)
 RESET_NMOS = Mos("sg13_lv_nmos", w=0.15, l=0.13)
 RELEASE_EDGE_S = 100e-12
@@ -61,6 +65,9 @@ class Stage:
     input: str
     couplings: tuple[Coupling, ...] = ()
     steps: tuple[Step, ...] = ()
+    # the laid-out stage, and the model's name for each of its nets
+    block: str | None = None
+    nets: tuple[tuple[str, str], ...] = ()
 
     @property
     def reset(self) -> Mos | None:
@@ -71,13 +78,19 @@ class Stage:
         return sum(coupling.units for coupling in self.couplings if coupling.net == self.input)
 
 
+# The 1/4 stage has its reference unit on VDD, so its extracted gate sees no reference net.
 STAGES = (
     Stage("quarter", "inverter 1/4", "inverter_comparator", "VDD", "vin_up",
           (Coupling("vin_up", 2, 1.0), Coupling("reference", 1, 1.0)),
-          (Step(2, (("reference", 1.0),)),)),
+          (Step(2, (("reference", 1.0),)),),
+          "quarter_inverter",
+          (("VIN_UP", "vin_up"), ("VDD", "vdd"), ("VSS", "vss"), ("OUT", "output"), ("RESETB", "reset"))),
     Stage("three_quarter", "inverter 3/4", "inverter_comparator", "VDD", "vin_up",
           (Coupling("vin_up", 2, 1.0), Coupling("reference", 1, 1.0)),
-          (Step(6, (("reference", 0.0),)),)),
+          (Step(6, (("reference", 0.0),)),),
+          "three_quarter_inverter",
+          (("VIN_UP", "vin_up"), ("REFERENCE", "reference"), ("SAMPLE", "sample"), ("VDD", "vdd"), ("VSS", "vss"),
+           ("OUT", "output"), ("RESETB", "reset"))),
     Stage("half", "half inverter", "inverter_half", None, "vin_up", (), (Step(4),)),
     Stage("neuron1", "Neuron.1", "inverter_neuron1", "VSS", "vin_down",
           (Coupling("vin_down", 2, 0.0), Coupling("v12b", 1, 0.0)),
@@ -202,18 +215,43 @@ def charge_sweep(cell: Inverter, reset: Mos | None, corner: Corner = TT) -> tupl
     return inverter, drain
 
 
-def gate_lines(stage: Stage, cell: Inverter, wiring: float, gate: str = "g") -> list[str]:
+def wiring_node(net: str) -> str:
+    return FIXED_NETS.get(net, net)
+
+
+def check_wiring(stage: Stage, wiring) -> None:
+    known = set(FIXED_NETS) | {coupling.net for coupling in stage.couplings}
+    for net, farads in wiring:
+        if net not in known:
+            raise AnalysisError(f"{stage.title}: wiring to {net}, a net the model does not drive")
+        if not farads >= 0:
+            raise AnalysisError(f"{stage.title}: wiring of {farads} F to {net}")
+    if "sample" in dict(wiring) and "sample" not in dict(stage.nets).values():
+        raise AnalysisError(f"{stage.title} has no sampling phase on its gate")
+
+
+def gate_lines(stage: Stage, cell: Inverter, wiring=ESTIMATE, gate: str = "g") -> list[str]:
     """Units, wiring, inverter and reset switch of one floating gate; the nets are left to the caller."""
+    check_wiring(stage, wiring)
     lines = []
     number = 0
     for coupling in stage.couplings:
         for _ in range(coupling.units):
             lines.append(f"XC{number} {gate} {coupling.net} cap_cmim w={UNIT_SIDE_UM:g}u l={UNIT_SIDE_UM:g}u")
             number += 1
-    lines += [f"CW {gate} 0 {wiring:g}",
-              f"X1 {gate} y vdd 0 {cell.name}",
+    lines += [f"CW{number} {gate} {wiring_node(net)} {farads:g}" for number, (net, farads) in enumerate(wiring)]
+    lines += [f"X1 {gate} y vdd 0 {cell.name}",
               reset_line("XR", gate, "ctl", stage.reset)]
     return lines
+
+
+def sample_source(wiring, vdd: float, at: float | None) -> list[str]:
+    """The sampling phase, low in refresh and high from `at`, where the wiring reaches it."""
+    if "sample" not in dict(wiring):
+        return []
+    if at is None:
+        return ["Vsample sample 0 0"]
+    return [f"Vsample sample 0 pwl(0 0 {at:g} 0 {at + RELEASE_EDGE_S:g} {vdd:g})"]
 
 
 def reset_control(stage: Stage, vdd: float, at: float) -> str:
@@ -228,7 +266,8 @@ class Release:
     unit: float
 
 
-def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring: float = WIRING_F) -> Release:
+def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring=ESTIMATE,
+                 unit_cap: str | None = None) -> Release:
     """Gate step when the reset switch opens with every input at its refresh level, and the unit's capacitance."""
     if stage.park is None:
         raise AnalysisError(f"{stage.title} has no reset switch")
@@ -236,6 +275,7 @@ def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring: floa
         body = [f".include {inverter_include(cell, Path(scratch))}",
                 f"Vdd vdd 0 {corner.vdd:g}",
                 *[f"V{coupling.net} {coupling.net} 0 {coupling.refresh * corner.vdd:g}" for coupling in stage.couplings],
+                *sample_source(wiring, corner.vdd, None),
                 *gate_lines(stage, cell, wiring),
                 reset_control(stage, corner.vdd, RELEASE_AT_S)]
         control = [f"tran 10p {RELEASE_READ_S:g} 0 10p",
@@ -244,7 +284,7 @@ def release_step(stage: Stage, cell: Inverter, corner: Corner = TT, wiring: floa
                    "let unit = @c.xc0.c1[capacitance]",
                    "echo unit_f = $&unit"]
         run = simulate(deck(f"release of the {stage.title} reset at {corner.name}", corner, body, control,
-                            cap=corner.cap))
+                            cap=unit_cap or corner.cap))
     for name in ("parked", "released", "unit_f"):
         if name not in run.measures:
             raise AnalysisError(f"release run of the {stage.title} printed no {name}")
@@ -267,15 +307,18 @@ class GateModel:
     """Charge conservation on one floating gate between refresh and evaluation.
 
     The charge on the gate node is the sum over units of C (Vg - Vi), plus the inverter's gate charge and
-    the off reset switch's drain charge from ngspice, plus the wiring C Vg. It is held from the moment the
-    reset switch opens, which moves the gate by the release step.
+    the off reset switch's drain charge from ngspice, plus the wiring to each net, C (Vg - Vnet). It is held
+    from the moment the reset switch opens, which moves the gate by the release step. The reset switch's
+    gate is then at its off level in both phases, and its edge enters only through the release step.
+    The inverter's output sits at the rail opposite the park in refresh and at the switching point at the
+    threshold, where it equals the gate, so in evaluation its wiring is taken to follow the gate.
     """
 
     stage: Stage
     vdd: float
     vm: float
     unit: float = 0.0
-    wiring: float = 0.0
+    wiring: tuple[tuple[str, float], ...] = ()
     inverter: ChargeCurve | None = None
     reset: ChargeCurve | None = None
     release: float = 0.0
@@ -284,19 +327,33 @@ class GateModel:
     def park(self) -> float:
         return self.vdd if self.stage.park == "VDD" else 0.0
 
-    def levels(self, step: Step | None, vin: float) -> dict[str, float]:
+    def fixed_levels(self, evaluation: bool) -> dict[str, float | None]:
+        return {"vss": 0.0, "vdd": self.vdd,
+                "reset": self.vdd if self.stage.park == "VDD" else 0.0,
+                "sample": self.vdd if evaluation else 0.0,
+                "output": None if evaluation else self.vdd - self.park}
+
+    def levels(self, step: Step | None, vin: float) -> dict[str, float | None]:
         if step is None:
-            return {coupling.net: coupling.refresh * self.vdd for coupling in self.stage.couplings}
+            levels = {coupling.net: coupling.refresh * self.vdd for coupling in self.stage.couplings}
+            return {**self.fixed_levels(False), **levels}
         levels = {net: level * self.vdd for net, level in step.levels}
         levels[self.stage.input] = vin
         missing = [coupling.net for coupling in self.stage.couplings if coupling.net not in levels]
         if missing:
             raise AnalysisError(f"{self.stage.title}, step {step.k}: no evaluation level for {', '.join(missing)}")
-        return levels
+        return {**self.fixed_levels(True), **levels}
 
-    def charge(self, gate: float, levels: dict[str, float]) -> float:
+    def charge(self, gate: float, levels: dict[str, float | None]) -> float:
         coupled = sum(coupling.units * self.unit * (gate - levels[coupling.net]) for coupling in self.stage.couplings)
-        return coupled + self.inverter(gate) + self.reset(gate) + self.wiring * gate
+        wired = sum(farads * (gate - (gate if levels[net] is None else levels[net])) for net, farads in self.wiring)
+        return coupled + wired + self.inverter(gate) + self.reset(gate)
+
+    @property
+    def input_capacitance(self) -> float:
+        """The input's units and its wiring to the gate."""
+        wired = sum(farads for net, farads in self.wiring if net == self.stage.input)
+        return self.stage.input_units * self.unit + wired
 
     def held(self) -> float:
         return self.charge(self.park + self.release, self.levels(None, 0.0))
@@ -307,7 +364,7 @@ class GateModel:
         if self.stage.park is None:
             return vm
         # the charge falls by C_in for each volt of VIN
-        return (self.charge(vm, self.levels(step, 0.0)) - self.held()) / (self.stage.input_units * self.unit)
+        return (self.charge(vm, self.levels(step, 0.0)) - self.held()) / self.input_capacitance
 
     def gate(self, step: Step, vin: float) -> float:
         """Gate voltage in evaluation at a given VIN."""
@@ -327,26 +384,29 @@ class GateModel:
         delta = 1e-3
         slope = (self.charge(self.vm + delta, self.levels(step, 0.0))
                  - self.charge(self.vm - delta, self.levels(step, 0.0))) / (2 * delta)
-        return slope / (self.stage.input_units * self.unit)
+        return slope / self.input_capacitance
 
     def parasitics(self) -> dict[str, float]:
         """Wiring, reset switch and inverter gate as capacitances between the park level and VM."""
         if self.stage.park is None:
             return {}
-        return {"wiring": self.wiring,
+        return {"wiring": sum(farads for _, farads in self.wiring),
                 "reset": self.reset.capacitance(min(self.park, self.vm), max(self.park, self.vm)),
                 "gate": self.inverter.capacitance(min(self.park, self.vm), max(self.park, self.vm))}
 
     def with_vm(self, vm: float) -> "GateModel":
-        return GateModel(self.stage, self.vdd, vm, self.unit, self.wiring, self.inverter, self.reset, self.release)
+        return dataclasses.replace(self, vm=vm)
 
 
-def gate_model(stage: Stage, cell: Inverter, vm: float, corner: Corner = TT, wiring: float = WIRING_F) -> GateModel:
+def gate_model(stage: Stage, cell: Inverter, vm: float, corner: Corner = TT, wiring=ESTIMATE,
+               unit_cap: str | None = None) -> GateModel:
+    """The model of one stage at a corner; unit_cap puts the units at another cap corner than the corner's."""
     if stage.park is None:
         return GateModel(stage, corner.vdd, vm)
+    check_wiring(stage, wiring)
     inverter, reset = charge_sweep(cell, stage.reset, corner)
-    release = release_step(stage, cell, corner, wiring)
-    return GateModel(stage, corner.vdd, vm, release.unit, wiring, inverter, reset, release.step)
+    release = release_step(stage, cell, corner, wiring, unit_cap)
+    return GateModel(stage, corner.vdd, vm, release.unit, tuple(wiring), inverter, reset, release.step)
 
 
 def target_vm(model: GateModel, step: Step) -> float:
@@ -368,7 +428,7 @@ INPUT_EDGE_S = 1e-9
 
 
 def evaluated_gate(stage: Stage, cell: Inverter, step: Step, vin: float, corner: Corner = TT,
-                   wiring: float = WIRING_F) -> float:
+                   wiring=ESTIMATE) -> float:
     """Gate voltage at the end of one schematic refresh and evaluation of a stage.
 
     The reset switch opens at the end of the refresh, the inputs move 2 ns later, and the gate is
@@ -389,6 +449,7 @@ def evaluated_gate(stage: Stage, cell: Inverter, step: Step, vin: float, corner:
         body = [f".include {inverter_include(cell, Path(scratch))}",
                 f"Vdd vdd 0 {corner.vdd:g}",
                 *sources,
+                *sample_source(wiring, corner.vdd, moved),
                 *gate_lines(stage, cell, wiring),
                 reset_control(stage, corner.vdd, REFRESH_S)]
         control = [f"tran 10p {end:g} 0 0.2n",

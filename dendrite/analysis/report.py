@@ -8,11 +8,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..description import Inverter, load_all
+import dataclasses
+
+from ..description import Inverter, Mos, load_all
 from . import spice
-from .floating_gate import (GROUNDED_REFERENCE, RELEASE_EDGE_S, RESET_NMOS, RESET_PMOS, SHARED_STEPS, STAGES,
-                            TRANSITIONS, UNIT_SIDE_UM, WIRING_F, evaluated_gate, gate_model, unit_capacitance_by_hand)
-from .sizing import CellSizing, size_cell
+from .extracted import array_own, stage_wiring
+from .floating_gate import (ESTIMATE, GROUNDED_REFERENCE, RELEASE_EDGE_S, RESET_NMOS, RESET_PMOS, SHARED_STEPS,
+                            STAGES, TRANSITIONS, UNIT_SIDE_UM, WIRING_F, Stage, evaluated_gate, gate_model, target_vm,
+                            unit_capacitance_by_hand)
+from .sizing import CellSizing, size_cell, sized_inverter
 from .spice import CORNERS, SPECIFIED_CORNERS, TT, AnalysisError, Corner
 from .squarelaw import swept_vm
 
@@ -20,6 +24,16 @@ REPORT = Path("doc/adc3_sizing.rst")
 REPORT_COMMAND = "python -m dendrite.analysis report"
 # the specification counts errors in LSB of 150 mV at every corner
 LSB_V = 0.150
+EXTRACTED = Path("build/extracted")
+# what the sizing can't take out of a laid-out stage, each part referred to the input
+SMALL_LSB = 0.03
+# nets that move once the charge is held, in the order of the report
+MOVING = ("vin_up", "reference", "sample", "output", "reset")
+CROSSED_TEMPS = (-40, 125)
+CAP_CORNERS = ("bcs", "wcs")
+# the skewed corners, each at both temperatures, for the channel-length study
+SKEWED = (("sf", 1.08), ("fs", 1.32))
+LONGER_L_UM = 0.26
 
 
 @dataclass
@@ -30,6 +44,30 @@ class CornerThresholds:
 
 
 @dataclass
+class ExtractedGate:
+    """One laid-out stage's gate: its wiring in parts and what the sizing can't take out of it."""
+
+    stage: Stage
+    wiring: tuple[tuple[str, float], ...]
+    own: dict[str, float]
+    route: dict[str, float]
+    gate: float
+    switch: float
+    # threshold with the wiring to a moving net, less the threshold without it (V)
+    moving: dict[str, float]
+    # threshold with the units at a cap corner, less the threshold at cap_typ, the rest at tt (V)
+    remainder: dict[str, float]
+
+
+@dataclass
+class SkewRow:
+    label: str
+    nmos: Mos
+    pmos: Mos
+    vm: dict[str, float]
+
+
+@dataclass
 class SizingReport:
     cells: list[CellSizing]
     descriptions: dict[str, Inverter]
@@ -37,6 +75,9 @@ class SizingReport:
     transient: dict[tuple[str, int], float]
     grounded: float
     corners: list[CornerThresholds]
+    gates: list[ExtractedGate] = dataclasses.field(default_factory=list)
+    crossed: list[CornerThresholds] = dataclasses.field(default_factory=list)
+    skew: list[SkewRow] = dataclasses.field(default_factory=list)
 
 
 def stage_cells(stages=STAGES, folder: Path = Path("cells/primitives")) -> dict[str, Inverter]:
@@ -49,9 +90,83 @@ def stage_cells(stages=STAGES, folder: Path = Path("cells/primitives")) -> dict[
     return cells
 
 
-def analyse(folder: Path = Path("cells/primitives"), corners=SPECIFIED_CORNERS) -> SizingReport:
+def block_net(stage: Stage, model: str) -> str:
+    return {name: block for block, name in stage.nets}[model]
+
+
+def extracted_gate(stage: Stage, cell: Inverter, vm: float, wiring, folder: Path) -> ExtractedGate:
+    """The parts of one extracted gate, and the threshold moved by each part the sizing can't take out."""
+    step = stage.steps[0]
+    full = gate_model(stage, cell, vm, TT, wiring)
+    threshold = full.threshold(step)
+
+    # the array's own top plate, by the net its terminal meets in this stage
+    terminals = {"A": "vin_up", "B": "reference" if "reference" in dict(stage.nets).values() else "vdd", "VSS": "vss"}
+    own = {}
+    for terminal, farads in array_own(folder=folder).items():
+        if terminal not in terminals:
+            raise AnalysisError(f"cmim_array_2_1: top-plate wiring to {terminal}, which the stage does not name")
+        own[terminals[terminal]] = own.get(terminals[terminal], 0.0) + farads
+    route = {net: farads - own.get(net, 0.0) for net, farads in wiring}
+    parts = full.parasitics()
+
+    moving = {}
+    for net in MOVING:
+        if net not in dict(wiring):
+            continue
+        without = tuple(item for item in wiring if item[0] != net)
+        moving[net] = threshold - gate_model(stage, cell, vm, TT, without).threshold(step)
+    remainder = {cap: gate_model(stage, cell, vm, TT, wiring, unit_cap=cap).threshold(step) - threshold
+                 for cap in CAP_CORNERS}
+    return ExtractedGate(stage, tuple(wiring), own, route, parts["gate"], parts["reset"], moving, remainder)
+
+
+def crossed_corners(corners) -> list[Corner]:
+    """Each corner but tt at both ends of the temperature range."""
+    crossed = []
+    for name in corners:
+        corner = CORNERS[name]
+        if corner.process == "tt":
+            continue
+        for temp in CROSSED_TEMPS:
+            crossed.append(dataclasses.replace(corner, name=f"{name}@{temp:g}", temp=temp))
+    return crossed
+
+
+def equal_vm_pmos(cell: Inverter, l: float, vm: float) -> Inverter:
+    """The cell at channel length l for both devices, with the pmos width whose DC-sweep VM is nearest vm."""
+    nmos = Mos(cell.nmos.device, w=cell.nmos.w, l=l, fingers=cell.nmos.fingers)
+    trial = lambda width: Inverter(cell.name, nmos=nmos, pmos=Mos(cell.pmos.device, w=round(width, 2), l=l),
+                                   vm=cell.vm, source=cell.source)
+    low, high = 0.15, 4.0
+    if not swept_vm(trial(low)) < vm < swept_vm(trial(high)):
+        raise AnalysisError(f"{cell.name}: no pmos between {low} and {high} um at L = {l} um gives VM {vm:.4f} V")
+    while high - low > 0.011:
+        middle = round((low + high) / 2, 2)
+        low, high = (middle, high) if swept_vm(trial(middle)) < vm else (low, middle)
+    return min((trial(low), trial(high)), key=lambda candidate: abs(swept_vm(candidate) - vm))
+
+
+def skew_study(cell: Inverter) -> list[SkewRow]:
+    """DC-sweep VM of the comparator at the skewed corners, at its own channel length and a longer one."""
+    tt_vm = swept_vm(cell)
+    rows = []
+    for label, candidate in (("drawn", cell), (f"L = {LONGER_L_UM:g} um", equal_vm_pmos(cell, LONGER_L_UM, tt_vm))):
+        vm = {"tt": swept_vm(candidate)}
+        for process, vdd in SKEWED:
+            for temp in CROSSED_TEMPS:
+                corner = Corner(f"{process}@{temp:g}", process, vdd, temp)
+                vm[corner.name] = swept_vm(candidate, corner)
+        rows.append(SkewRow(label, candidate.nmos, candidate.pmos, vm))
+    return rows
+
+
+def analyse(folder: Path = Path("cells/primitives"), corners=SPECIFIED_CORNERS,
+            extracted: Path = EXTRACTED) -> SizingReport:
     descriptions = stage_cells(STAGES, folder)
-    cells = [size_cell(cell, [stage for stage in STAGES if stage.cell == name]) for name, cell in descriptions.items()]
+    wiring = {stage.name: stage_wiring(stage, extracted) for stage in STAGES if stage.block}
+    cells = [size_cell(cell, [stage for stage in STAGES if stage.cell == name], wiring=wiring)
+             for name, cell in descriptions.items()]
     swept = {sizing.cell.name: swept_vm(sizing.cell) for sizing in cells}
 
     # the model at each predicted threshold, against a schematic transient of the same stage
@@ -61,26 +176,35 @@ def analyse(folder: Path = Path("cells/primitives"), corners=SPECIFIED_CORNERS) 
             if result.stage.park is None:
                 continue
             for step in result.stage.steps:
-                gate = evaluated_gate(result.stage, sizing.cell, step, result.thresholds[step.k])
+                gate = evaluated_gate(result.stage, sizing.cell, step, result.thresholds[step.k],
+                                      wiring=wiring.get(result.stage.name, ESTIMATE))
                 transient[result.stage.name, step.k] = (gate - swept[sizing.cell.name]) * result.model.input_gain(step)
 
     comparator = next(sizing for sizing in cells if sizing.cell.name == GROUNDED_REFERENCE.cell)
-    grounded_model = gate_model(GROUNDED_REFERENCE, comparator.cell, comparator.estimate)
+    # the 3/4 stage's own wiring, less the sampling phase, which a grounded unit does not need
+    grounded_wiring = tuple(item for item in wiring["three_quarter"] if item[0] != "sample")
+    grounded_model = gate_model(GROUNDED_REFERENCE, comparator.cell, comparator.estimate, TT, grounded_wiring)
     grounded = grounded_model.threshold(GROUNDED_REFERENCE.steps[0])
+    gates = [extracted_gate(result.stage, comparator.cell, comparator.estimate, wiring[result.stage.name], extracted)
+             for result in comparator.stages]
 
     # DC-sweep VM at each corner in place of the tt square law
-    spread = []
-    for name in corners:
-        corner = CORNERS[name]
-        vm = {sizing.cell.name: swept_vm(sizing.cell, corner) for sizing in cells}
-        thresholds = {}
-        for sizing in cells:
-            for result in sizing.stages:
-                model = gate_model(result.stage, sizing.cell, vm[sizing.cell.name], corner)
-                for step in result.stage.steps:
-                    thresholds[result.stage.name, step.k] = model.threshold(step)
-        spread.append(CornerThresholds(corner, vm, thresholds))
-    return SizingReport(cells, descriptions, swept, transient, grounded, spread)
+    spread = [corner_thresholds(CORNERS[name], cells, wiring) for name in corners]
+    crossed = [corner_thresholds(corner, [comparator], wiring) for corner in crossed_corners(corners)]
+    return SizingReport(cells, descriptions, swept, transient, grounded, spread, gates, crossed,
+                        skew_study(comparator.cell))
+
+
+def corner_thresholds(corner: Corner, cells: list[CellSizing], wiring: dict) -> CornerThresholds:
+    vm = {sizing.cell.name: swept_vm(sizing.cell, corner) for sizing in cells}
+    thresholds = {}
+    for sizing in cells:
+        for result in sizing.stages:
+            model = gate_model(result.stage, sizing.cell, vm[sizing.cell.name], corner,
+                               wiring.get(result.stage.name, ESTIMATE))
+            for step in result.stage.steps:
+                thresholds[result.stage.name, step.k] = model.threshold(step)
+    return CornerThresholds(corner, vm, thresholds)
 
 
 def differences(report: SizingReport) -> list[str]:
@@ -146,8 +270,10 @@ def format_report(report: SizingReport, first_line: str) -> str:
            "both taken from an ngspice ramp of the node with the inverter's output free, plus the wiring. It is "
            "held from the moment the reset switch opens, which moves the gate by the release step.", "",
            f"The unit is a {UNIT_SIDE_UM:g} um square of cap_cmim, {unit * 1e15:.2f} fF at cap_typ in ngspice "
-           f"({unit_capacitance_by_hand() * 1e15:.2f} fF from the kit's area and perimeter terms). The wiring is "
-           f"an estimate of {WIRING_F * 1e15:.1f} fF a gate until the stages are laid out and extracted. The reset "
+           f"({unit_capacitance_by_hand() * 1e15:.2f} fF from the kit's area and perimeter terms). The wiring of "
+           "the inverters 1/4 and 3/4 is read from their extracted blocks, capacitor by capacitor and net by net. "
+           f"The half inverter and the Neurons are not laid out as blocks yet and keep an estimate of "
+           f"{WIRING_F * 1e15:.1f} fF a gate to ground. The reset "
            f"switches are minimum devices ({RESET_PMOS.w:g}/{RESET_PMOS.l:g} um pmos to VDD for the inverter stages, "
            f"{RESET_NMOS.w:g}/{RESET_NMOS.l:g} um nmos to ground for the Neurons), and their gates move in "
            f"{RELEASE_EDGE_S * 1e12:.0f} ps. The switching points come from the square law of `python -m "
@@ -194,16 +320,19 @@ def format_report(report: SizingReport, first_line: str) -> str:
             continue
         parts = result.model.parasitics()
         total = sum(parts.values())
-        rows.append([result.stage.title, result.stage.park, f"{result.model.release * 1e3:+.3f}",
+        source = f"``{result.stage.block}``, extracted" if result.stage.block else "estimate"
+        rows.append([result.stage.title, result.stage.park, f"{result.model.release * 1e3:+.3f}", source,
                      f"{parts['wiring'] * 1e15:.2f}", f"{parts['reset'] * 1e15:.2f}", f"{parts['gate'] * 1e15:.2f}",
                      f"{total * 1e15:.2f}", f"{total / result.model.unit:.3f}"])
     out += ["Parasitics and release", "======================", "",
             "Each part of the parasitic is given as its charge over voltage between the park level and the "
-            "switching point, so the inverter's part includes the Miller charge of its moving output. The "
-            "budget for a floating gate is 2.5 fF.", ""]
-    out += rst_table("Floating-gate parasitic at tt, before layout (fF)",
-                     ["Stage", "Park", "Release step (mV)", "Wiring", "Reset switch", "Inverter gate", "Total Cp",
-                      "Cp/C"], rows)
+            "switching point, so the inverter's part includes the Miller charge of its moving output. A "
+            "parasitic to a fixed rail is sized away with the switching point, so the total is not held to a "
+            "budget. What the sizing can't take out is in the next section.", ""]
+    out += rst_table("Floating-gate parasitic at tt (fF)",
+                     ["Stage", "Park", "Release step (mV)", "Wiring from", "Wiring", "Reset switch", "Inverter gate",
+                      "Total Cp", "Cp/C"], rows)
+    out += extracted_section(report, by_stage)
 
     out += ["Shared steps before the encoder", "===============================", "",
             "Two circuits decide each of t2 and t6, and the encoder puts the step at the later of the two. The "
@@ -249,11 +378,155 @@ def format_report(report: SizingReport, first_line: str) -> str:
                      ["Step", "Circuits"] + [spread.corner.name for spread in report.corners], rows)
     name, worst = largest(corner_errors)
     out += [f"The largest error over the corners is {worst:+.3f} LSB, at {name}.", ""]
+    out += crossed_section(report)
     return "\n".join(out)
 
 
+NET_TITLES = {"vin_up": "VIN_UP", "reference": "REFERENCE", "sample": "SAMPLE", "vdd": "VDD", "vss": "VSS",
+              "output": "OUT", "reset": "RESETB"}
+
+
+def fixed_part(gate: ExtractedGate) -> float:
+    """The parasitic that does not scale with the units: all but the input's and the reference's wiring."""
+    return (sum(farads for net, farads in gate.wiring if net not in ("vin_up", "reference")) + gate.gate
+            + gate.switch)
+
+
+def extracted_section(report: SizingReport, by_stage) -> list[str]:
+    gates = report.gates
+    if not gates:
+        return []
+    out = ["Extracted gates of the inverter stages", "======================================", "",
+           "Each gate's wiring is split into the array's own top plate, read from the extracted "
+           "``cmim_array_2_1`` alone with each terminal named by the net it meets in the stage, and the gate "
+           "route, which is the rest of the block's wiring on the gate. The inverter's gate and the reset "
+           "switch's junction are the charge-sweep parts of the table above.", ""]
+    nets = [net for net in NET_TITLES if any(net in dict(gate.wiring) for gate in gates)]
+    rows = []
+    for net in nets:
+        row = [NET_TITLES[net]]
+        for gate in gates:
+            row += [f"{gate.own.get(net, 0.0) * 1e15:.2f}", f"{gate.route.get(net, 0.0) * 1e15:.2f}"]
+        rows.append(row)
+    header = ["Net"] + [f"{gate.stage.title}, {part}" for gate in gates for part in ("array", "route")]
+    out += rst_table("Wiring of each gate at tt, by net (fF)", header, rows)
+
+    rows, targets = [], {}
+    for gate in gates:
+        result = by_stage[gate.stage.name]
+        targets[gate.stage.name] = target_vm(result.model, gate.stage.steps[0])
+        total = sum(farads for _, farads in gate.wiring) + gate.gate + gate.switch
+        rows.append([gate.stage.title, f"{sum(gate.own.values()) * 1e15:.2f}",
+                     f"{sum(gate.route.values()) * 1e15:.2f}", f"{gate.gate * 1e15:.2f}",
+                     f"{gate.switch * 1e15:.2f}", f"{total * 1e15:.2f}", f"{fixed_part(gate) * 1e15:.2f}",
+                     f"{targets[gate.stage.name] * 1e3:.2f}"])
+    out += rst_table("Parts of each gate at tt (fF), and the switching point each stage needs alone (mV)",
+                     ["Stage", "Array's top plate", "Gate route", "Inverter gate", "Switch junction", "Total",
+                      "Not scaling with the units", "Target VM"], rows)
+    if len(gates) == 2:
+        first, second = gates
+        apart = fixed_part(second) - fixed_part(first)
+        target_apart = targets[second.stage.name] - targets[first.stage.name]
+        out += [f"The two stages share ``{first.stage.cell}``, sized for the mean of their targets. Their "
+                f"parasitic that does not scale with the units differs by {apart * 1e15:+.2f} fF "
+                f"({second.stage.title} less {first.stage.title}), and the switching points they need alone differ "
+                f"by {target_apart * 1e3:+.2f} mV, so each stage sits {abs(target_apart) / 2 * 1e3:.2f} mV of "
+                "switching point from its own target.", ""]
+
+    out += ["What the sizing can't take out", "------------------------------", "",
+            "A coupling to a net that moves once the charge is held acts at every threshold, and the part of the "
+            "parasitic that does not scale with the units moves the threshold when the MIM corner moves the units. "
+            f"Each is held under {SMALL_LSB:g} LSB at the input. The first is the threshold with the coupling less "
+            "the threshold without it, at tt. The second is the threshold with the units at cap_bcs and "
+            "cap_wcs less the threshold at cap_typ, with the devices and the supply at tt. The wiring to VIN_UP "
+            "and to REFERENCE adds to the weights of the input and the reference, which the sizing takes out at "
+            "tt, so it is shown but not held to the limit. Its spread over the MIM corner is part of the second "
+            "figure.", ""]
+    rows, over = [], []
+    for gate in gates:
+        for net, moved in gate.moving.items():
+            weight = net in ("vin_up", "reference")
+            verdict = "sized in" if weight else ("over" if abs(lsb(moved)) >= SMALL_LSB else "under")
+            rows.append([gate.stage.title, f"coupling to {NET_TITLES[net]}",
+                         f"{dict(gate.wiring)[net] * 1e15:.3f}", f"{moved * 1e3:+.2f}", f"{lsb(moved):+.4f}", verdict])
+            if verdict == "over":
+                over.append(f"the coupling to {NET_TITLES[net]} of the {gate.stage.title}")
+        for cap, moved in gate.remainder.items():
+            verdict = "over" if abs(lsb(moved)) >= SMALL_LSB else "under"
+            rows.append([gate.stage.title, f"units at cap_{cap}", "", f"{moved * 1e3:+.2f}", f"{lsb(moved):+.4f}",
+                         verdict])
+            if verdict == "over":
+                over.append(f"the {gate.stage.title} with its units at cap_{cap}")
+    out += rst_table(f"Threshold moved at the input, against {SMALL_LSB:g} LSB",
+                     ["Stage", "Part", "Coupling (fF)", "Threshold (mV)", "Threshold (LSB)", "Limit"], rows)
+    if over:
+        out += [f"Over the limit: {', '.join(over)}. The fixed part is mostly the array's own top plate to VSS and "
+                "the gate route, so a shorter or higher route is the next step for the remainder.", ""]
+    else:
+        out += ["Every part is under the limit.", ""]
+    return out
+
+
+def crossed_section(report: SizingReport) -> list[str]:
+    if not report.crossed:
+        return []
+    stages = [(result.stage, step) for sizing in report.cells for result in sizing.stages
+              if result.stage.block for step in result.stage.steps]
+    out = ["Both temperatures of each corner", "================================", "",
+           "The process, supply and MIM corner of each skewed and outer corner again, at −40 °C and at 125 °C, for "
+           "the laid-out stages. Each threshold error is against k·VDD/8 at the corner's own supply (LSB).", ""]
+    errors, rows = {}, []
+    for stage, step in stages:
+        row = [stage.title, f"t{step.k}"]
+        for spread in report.crossed:
+            error = lsb(spread.thresholds[stage.name, step.k] - step.k * spread.corner.vdd / TRANSITIONS)
+            errors[f"{stage.title}, t{step.k}, {spread.corner.name}"] = error
+            row.append(f"{error:+.3f}")
+        rows.append(row)
+    out += rst_table("Threshold errors at both temperatures of each corner (LSB)",
+                     ["Stage", "Step"] + [spread.corner.name for spread in report.crossed], rows)
+    name, worst = largest(errors)
+    at_corners = {f"{stage.title}, t{step.k}, {spread.corner.name}":
+                  lsb(spread.thresholds[stage.name, step.k] - step.k * spread.corner.vdd / TRANSITIONS)
+                  for stage, step in stages for spread in report.corners}
+    _, worst_all = largest({**errors, **at_corners})
+    out += [f"The largest is {worst:+.3f} LSB, at {name}.", ""]
+
+    out += ["Skewed corners and channel length", "---------------------------------", "",
+            "At sf and fs the nmos and pmos move apart, and the switching point moves with the difference of their "
+            "thresholds. The overdrive at the switching point is set by the supply, because VM must sit near VDD/2 "
+            "and only the low-voltage devices run from 1.2 V, so the free choice is the channel length. The table "
+            "gives the DC-sweep VM of the drawn comparator and of the same cell at a longer channel, its pmos "
+            "resized for the same VM at tt, at each skewed process at both temperatures (shift from tt in mV).", ""]
+    rows = []
+    for row in report.skew:
+        corners = [name for name in row.vm if name != "tt"]
+        rows.append([row.label, f"{row.nmos.w:.2f}/{row.nmos.l:.2f}", f"{row.pmos.w:.2f}/{row.pmos.l:.2f}",
+                     f"{row.vm['tt'] * 1e3:.2f}"] + [f"{(row.vm[name] - row.vm['tt']) * 1e3:+.2f}" for name in corners])
+    corners = [name for name in report.skew[0].vm if name != "tt"]
+    out += rst_table("Comparator VM at the skewed corners (mV)", ["Cell", "nmos", "pmos", "tt"] + corners, rows)
+    drawn, longer = report.skew
+    spread = lambda row: max(abs(row.vm[name] - row.vm["tt"]) for name in corners)
+    area = lambda row: row.nmos.w * row.nmos.l + row.pmos.w * row.pmos.l
+    choice = (f"The longer channel narrows the worst shift, but it multiplies the gate area on the floating gate by "
+              f"{area(longer) / area(drawn):.1f}, and with it the parasitic that does not scale with the units, so "
+              "the drawn length is kept."
+              if spread(longer) < spread(drawn) else
+              "The longer channel does not narrow the worst shift, so the drawn length is kept.")
+    out += [f"The worst shift is {spread(drawn) * 1e3:.1f} mV for the drawn cell and {spread(longer) * 1e3:.1f} mV at "
+            f"L = {LONGER_L_UM:g} um. {choice}", ""]
+
+    out += ["What is left for the Neurons", "----------------------------", "",
+            "Each of t2 and t6 is decided by an inverter stage and Neuron.1, and the encoder puts the step at the "
+            "later of the two, so the step's error is at most the larger of their errors and not their sum. The "
+            f"inverter stages reach {abs(worst_all):.3f} LSB at most over the corners and both temperatures of "
+            f"each, which leaves {1 - abs(worst_all):.3f} LSB of the specification's 1 LSB on t2 and t6 for "
+            "mismatch and drift, and Neuron.1 its own full 1 LSB.", ""]
+    return out
+
+
 def report_command(args) -> int:
-    report = analyse(Path(args.cells), args.corners)
+    report = analyse(Path(args.cells), args.corners, Path(args.extracted))
     for sizing in report.cells:
         print(f"{sizing.cell.name}: pmos {sizing.cell.pmos.w:g}/{sizing.cell.pmos.l:g} um, "
               f"target VM {sizing.target * 1e3:.2f} mV, estimate {sizing.estimate * 1e3:.2f} mV, "

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..description import Inverter, Mos
-from .floating_gate import TRANSITIONS, WIRING_F, GateModel, Stage, gate_model, target_vm
+from .floating_gate import ESTIMATE, TRANSITIONS, GateModel, Stage, gate_model, target_vm
 from .spice import TT, AnalysisError, Corner
 from .squarelaw import SquareLaw, fit_at_switching_point, pmos_width, switching_point
 
@@ -35,16 +35,19 @@ def sized_inverter(cell: Inverter, pmos_w: float, vm: float) -> Inverter:
     return Inverter(cell.name, nmos=cell.nmos, pmos=pmos, vm=round(vm, 3), source=cell.source)
 
 
-def size_cell(cell: Inverter, stages: list[Stage], corner: Corner = TT, wiring: float = WIRING_F,
+def size_cell(cell: Inverter, stages: list[Stage], corner: Corner = TT, wiring: dict | None = None,
               limit: int = 6) -> CellSizing:
     """Pmos width of one inverter for the switching point its stages need at tt.
 
-    The gate charge and the release step depend on the pmos, so the stages are modelled again
-    with each new width until it stays on the same grid step.
+    Each stage takes its gate's wiring from `wiring` by stage name, or the estimate. The gate charge and
+    the release step depend on the pmos, so the stages are modelled again with each new width until it
+    stays on the same grid step.
     """
+    wiring = wiring or {}
     current = cell
     for iteration in range(1, limit + 1):
-        models = {stage.name: gate_model(stage, current, current.vm, corner, wiring) for stage in stages}
+        models = {stage.name: gate_model(stage, current, current.vm, corner, wiring.get(stage.name, ESTIMATE))
+                  for stage in stages}
         targets = [target_vm(models[stage.name], step) for stage in stages for step in stage.steps]
         target = sum(targets) / len(targets)
         nmos = fit_at_switching_point(cell.nmos.device, cell.nmos.finger_w, cell.nmos.l, target, corner)
