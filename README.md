@@ -32,7 +32,7 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 | Configuration | Cells |
 |---|---|
 | `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
-| `signoff/adc3.toml` | quarter_inverter, and the cells in it that hold a device: inverter_comparator, cmim_array_2_1, reset_switch_p |
+| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, and the cells in them that hold a device: inverter_comparator, inverter_buffer, cmim_array_2_1, reset_switch_p |
 
 signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports. Inside a block a ring is wiring, so the block's netlist gives it no X line, `signoff/adc3.toml` does not list it, and the block's own lvs matches its loop as part of VSS.
 
@@ -133,7 +133,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | inverter_half | A Y VDD VSS | the half inverter on Vin_up, sized for VDD/2 |
 | inverter_neuron1 | A Y VDD VSS | Neuron.1 inverter at about twice minimum area, sized for 591 mV |
 | inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
-| inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load |
+| inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load, and the reference driver of the inverter 3/4 |
 | transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
 | reset_switch_p | RESETB D VDD | minimum pmos (0.15/0.13 um, `RESET_PMOS` of the analysis) that parks the floating gate D of an inverter stage at VDD while RESETB is low |
 | cmim_array_2_1 | TOP A B VSS | 2:1 capacitor array of the inverters 1/4 and 3/4 and of Neuron.1 (A two units, B one) |
@@ -210,6 +210,18 @@ The writer refuses a layout whose route would come closer than 0.21 um to a shap
 | VDD, VSS | supply | VDD also drives the array's B unit, the stage's reference |
 
 quarter_inverter is 38.08 × 36.24 um (1,380 um², of which the array is 931 um²), from its LEF. The extracted netlist of `make extracted` at commit f79f0fb gives the gate 9.26 fF of wiring and coupling (6.48 fF to VSS, 1.46 fF to VIN_UP, 1.18 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB) beside its three 5.8 um units (154.2 fF at typ, three times the 51.39 fF above) and the devices' own capacitance, which the models give. Of the coupling to VIN_UP and VDD, 1.43 fF and 0.65 fF are the array's own, as in its extracted netlist alone, and the block adds 0.03 fF to VIN_UP where the gate crosses A's strip. The sizing report will break the gate's parasitic into its parts and size the stage on it.
+
+The inverter 3/4 stage, three_quarter_inverter, is the same stage with its B unit on a reference of its own (the internal net REFERENCE). An inverter_buffer driven by SAMPLE holds the reference at VDD while SAMPLE is low (refresh) and pulls it to ground while SAMPLE is high (evaluation), which puts the threshold at three quarters of VDD. The comparator inverter, the reset switch and the ring are placed as in quarter_inverter, so the gate takes the same route. The driver is placed east of the array, outside the ring, and its output reaches B on a Metal3 track in the channel like any other net.
+
+| Port of three_quarter_inverter | Direction | Description |
+|---|---|---|
+| VIN_UP | input | Vin_up, on the array's two A units |
+| SAMPLE | input | low: the reference is at VDD; high: the reference is at ground |
+| RESETB | input | low: the gate is parked at VDD; high: the gate floats |
+| OUT | output | the inverter's output |
+| VDD, VSS | supply | VDD and VSS of the stage and of the driver |
+
+three_quarter_inverter is 42.01 × 37.435 um (1,573 um²), from its LEF. The extracted netlist of `make extracted` at commit 00066aa gives the gate the same 9.26 fF of wiring and coupling as in quarter_inverter (6.48 fF to VSS, 1.46 fF to VIN_UP, 0.65 fF to REFERENCE, 0.53 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB). The 0.65 fF to REFERENCE is the array's own coupling from TOP to B, which quarter_inverter has on VDD. It moves with the reference, so it adds to the B unit's weight instead of loading the gate. The reference net has 15.1 fF of wiring and coupling beside its unit (8.14 fF to VSS, 4.41 fF to VIN_UP, 1.31 fF to VDD, 0.65 fF to the gate and 0.57 fF to SAMPLE). The study deck `benches/study/reference_settling.sp`, run on the same build at ss, 125 °C and 1.08 V, shows that the extracted stage's reference comes within 1 mV of ground 1.53 ns after SAMPLE rises and within 1 mV of VDD 2.39 ns after it falls.
 
 ## Adding a cell
 
