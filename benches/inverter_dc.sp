@@ -12,7 +12,7 @@ EIN a 0 unit 0 {vdd}
 * Each source gives VDD times the inverter's vm at tt over 1.2 V, rounded to six
 * places, so that the target scales with the corner's supply as the converter's
 * thresholds do.
-ETARGET_COMPARATOR target_comparator 0 vdd 0 0.506667
+ETARGET_COMPARATOR target_comparator 0 vdd 0 0.528333
 ETARGET_HALF target_half 0 vdd 0 0.5
 ETARGET_NEURON1 target_neuron1 0 vdd 0 0.4925
 ETARGET_NEURON0 target_neuron0 0 vdd 0 0.496667

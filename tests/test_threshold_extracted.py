@@ -62,8 +62,11 @@ def models():
 
 @pytest.mark.parametrize("name, prefix", STAGES)
 def test_bench_threshold_against_the_model(bench, models, name, prefix):
+    # The bench decides where OUT falls through VDD/2, a few millivolts of gate above the VM at which
+    # the report sizes, so the model is read at that gate voltage here.
     model = models[name]
-    predicted = model.threshold(model.stage.steps[0])
+    decided = analysis.swept_input_at(load(COMPARATOR), TT.vdd / 2)
+    predicted = model.threshold(model.stage.steps[0], decided)
     assert bench[f"{prefix}_mv"] == pytest.approx(1000 * predicted, abs=THRESHOLD_TOLERANCE_MV)
 
 
@@ -74,3 +77,58 @@ def test_release_step_against_the_model(bench, models, name, prefix):
     assert model.release > 0
     assert bench[f"{prefix}_release_mv"] > 0
     assert bench[f"{prefix}_release_mv"] == pytest.approx(1000 * model.release, rel=RELEASE_TOLERANCE)
+
+
+# the report's parts of an extracted gate, against hand formulas on the same model
+
+@pytest.fixture(scope="module")
+def quarter_gate(models):
+    from dendrite.analysis.report import extracted_gate
+
+    model = models["quarter"]
+    return model, extracted_gate(model.stage, load(COMPARATOR), model.vm, model.wiring, EXTRACTED)
+
+
+def test_output_coupling_by_hand(quarter_gate):
+    # OUT sits at ground in refresh and at the gate at the threshold, so it holds Co (VDD + release) of charge
+    model, gate = quarter_gate
+    co = dict(model.wiring)["output"]
+    expected = -co * (TT.vdd + model.release) / model.input_capacitance
+    assert gate.moving["output"] == pytest.approx(expected, rel=0.1)
+
+
+def test_cap_corner_remainder_by_hand(quarter_gate):
+    # Vth = VM - (C (VDD - VM) + X) / (2C + Cw): X is what does not scale with the unit C
+    model, gate = quarter_gate
+    step = model.stage.steps[0]
+    unit, wired = model.unit, model.input_capacitance - 2 * model.unit
+    fixed = (model.vm - model.threshold(step)) * model.input_capacitance - unit * (TT.vdd - model.vm)
+    for cap, moved in gate.remainder.items():
+        scaled = analysis.release_step(model.stage, load(COMPARATOR), TT, model.wiring, cap).unit
+        by_hand = model.vm - (scaled * (TT.vdd - model.vm) + fixed) / (2 * scaled + wired) - model.threshold(step)
+        assert moved == pytest.approx(by_hand, rel=0.15), cap
+    assert gate.remainder["bcs"] < 0 < gate.remainder["wcs"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as miss:adc3:cap_corner_remainder: the "
+                                       "parasitic that does not scale with the units moves t2 and t6 by up to "
+                                       "0.037 LSB at the MIM corners, over the 0.03 LSB held for it")
+def test_cap_corner_remainder_is_small(quarter_gate, models):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V, extracted_gate
+
+    moved = [quarter_gate[1].remainder]
+    model = models["three_quarter"]
+    moved.append(extracted_gate(model.stage, load(COMPARATOR), model.vm, model.wiring, EXTRACTED).remainder)
+    worst = max(abs(value) for remainder in moved for value in remainder.values())
+    assert worst / LSB_V < SMALL_LSB
+
+
+def test_couplings_to_moving_nets_are_small(quarter_gate, models):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V, extracted_gate
+
+    model = models["three_quarter"]
+    gates = [quarter_gate[1], extracted_gate(model.stage, load(COMPARATOR), model.vm, model.wiring, EXTRACTED)]
+    for gate in gates:
+        for net, moved in gate.moving.items():
+            if net not in ("vin_up", "reference"):
+                assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, net)

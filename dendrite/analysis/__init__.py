@@ -14,4 +14,4 @@ from .spice import (CORNERS, SPECIFIED_CORNERS, TT, AnalysisError, Corner, Run, 
                     read_measures, read_wrdata, simulate)
 from .squarelaw import (TABLE, SquareLaw, Table, TableError, crossing, fit_at_switching_point, fit_device,
                         fit_square_law, format_table, nearest_on_grid, pmos_k_for, pmos_width, read_table,
-                        simulated_switching_point, swept_vm, switching_point)
+                        simulated_switching_point, swept_input_at, swept_vm, switching_point)

@@ -18,7 +18,7 @@ from .floating_gate import (ESTIMATE, GROUNDED_REFERENCE, RELEASE_EDGE_S, RESET_
                             unit_capacitance_by_hand)
 from .sizing import CellSizing, size_cell, sized_inverter
 from .spice import CORNERS, SPECIFIED_CORNERS, TT, AnalysisError, Corner
-from .squarelaw import swept_vm
+from .squarelaw import swept_input_at, swept_vm
 
 REPORT = Path("doc/adc3_sizing.rst")
 REPORT_COMMAND = "python -m dendrite.analysis report"
@@ -65,6 +65,8 @@ class SkewRow:
     nmos: Mos
     pmos: Mos
     vm: dict[str, float]
+    # at each skewed corner, its VM less the VM of tt devices at the same supply and temperature
+    shift: dict[str, float]
 
 
 @dataclass
@@ -78,6 +80,8 @@ class SizingReport:
     gates: list[ExtractedGate] = dataclasses.field(default_factory=list)
     crossed: list[CornerThresholds] = dataclasses.field(default_factory=list)
     skew: list[SkewRow] = dataclasses.field(default_factory=list)
+    # the comparator's gate where its output falls through VDD/2, which the bench reads
+    decided: float | None = None
 
 
 def stage_cells(stages=STAGES, folder: Path = Path("cells/primitives")) -> dict[str, Inverter]:
@@ -152,12 +156,13 @@ def skew_study(cell: Inverter) -> list[SkewRow]:
     tt_vm = swept_vm(cell)
     rows = []
     for label, candidate in (("drawn", cell), (f"L = {LONGER_L_UM:g} um", equal_vm_pmos(cell, LONGER_L_UM, tt_vm))):
-        vm = {"tt": swept_vm(candidate)}
+        vm, shift = {"tt": swept_vm(candidate)}, {}
         for process, vdd in SKEWED:
             for temp in CROSSED_TEMPS:
-                corner = Corner(f"{process}@{temp:g}", process, vdd, temp)
-                vm[corner.name] = swept_vm(candidate, corner)
-        rows.append(SkewRow(label, candidate.nmos, candidate.pmos, vm))
+                name = f"{process}@{temp:g}"
+                vm[name] = swept_vm(candidate, Corner(name, process, vdd, temp))
+                shift[name] = vm[name] - swept_vm(candidate, Corner(name, "tt", vdd, temp))
+        rows.append(SkewRow(label, candidate.nmos, candidate.pmos, vm, shift))
     return rows
 
 
@@ -192,7 +197,7 @@ def analyse(folder: Path = Path("cells/primitives"), corners=SPECIFIED_CORNERS,
     spread = [corner_thresholds(CORNERS[name], cells, wiring) for name in corners]
     crossed = [corner_thresholds(corner, [comparator], wiring) for corner in crossed_corners(corners)]
     return SizingReport(cells, descriptions, swept, transient, grounded, spread, gates, crossed,
-                        skew_study(comparator.cell))
+                        skew_study(comparator.cell), swept_input_at(comparator.cell, TT.vdd / 2))
 
 
 def corner_thresholds(corner: Corner, cells: list[CellSizing], wiring: dict) -> CornerThresholds:
@@ -313,6 +318,15 @@ def format_report(report: SizingReport, first_line: str) -> str:
                      ["Stage", "Step", "Ideal", "Predicted", "Error", "Error (LSB)", "Transient check"], rows)
     name, worst = largest(errors)
     out += [f"The largest predicted error at tt is {worst * 1e3:+.2f} mV ({lsb(worst):+.3f} LSB), at {name}.", ""]
+    if report.decided is not None:
+        comparator = next(sizing for sizing in report.cells if sizing.cell.name == GROUNDED_REFERENCE.cell)
+        quarter = by_stage["quarter"]
+        step = quarter.stage.steps[0]
+        later = quarter.model.threshold(step, report.decided) - quarter.model.threshold(step, comparator.estimate)
+        out += ["The stage_threshold bench decides where OUT falls through VDD/2 rather than at VM. The DC sweep "
+                f"of ``{comparator.cell.name}`` puts that {(report.decided - report.swept[comparator.cell.name]) * 1e3:.2f} "
+                f"mV of gate above its VM, so the bench reads the inverter 1/4 about {later * 1e3:.1f} mV above the "
+                "prediction here.", ""]
 
     rows = []
     for result in by_stage.values():
@@ -354,7 +368,8 @@ def format_report(report: SizingReport, first_line: str) -> str:
     out += ["Corners", "=======", "",
             "The same charge model at each corner of the specification, with the charge sweep and release step "
             "rerun there and the DC-sweep VM of each inverter in place of the square law. The errors are against "
-            "k·VDD/8 at the corner's own supply, in LSB of 150 mV. Nothing here is extracted or mismatched.", ""]
+            "k·VDD/8 at the corner's own supply, in LSB of 150 mV. The inverters 1/4 and 3/4 keep their extracted "
+            "wiring, the others the estimate, and nothing here is mismatched.", ""]
     header = ["Stage", "Step"] + [spread.corner.name for spread in report.corners]
     rows, corner_errors = [], {}
     for sizing in report.cells:
@@ -497,16 +512,18 @@ def crossed_section(report: SizingReport) -> list[str]:
             "thresholds. The overdrive at the switching point is set by the supply, because VM must sit near VDD/2 "
             "and only the low-voltage devices run from 1.2 V, so the free choice is the channel length. The table "
             "gives the DC-sweep VM of the drawn comparator and of the same cell at a longer channel, its pmos "
-            "resized for the same VM at tt, at each skewed process at both temperatures (shift from tt in mV).", ""]
+            "resized for the same VM at tt. Each skewed process is at its corner's supply (1.08 V for sf, 1.32 V "
+            "for fs) and at both temperatures, and its column is the shift from the VM of tt devices at the same "
+            "supply and temperature (mV).", ""]
+    corners = list(report.skew[0].shift)
     rows = []
     for row in report.skew:
-        corners = [name for name in row.vm if name != "tt"]
         rows.append([row.label, f"{row.nmos.w:.2f}/{row.nmos.l:.2f}", f"{row.pmos.w:.2f}/{row.pmos.l:.2f}",
-                     f"{row.vm['tt'] * 1e3:.2f}"] + [f"{(row.vm[name] - row.vm['tt']) * 1e3:+.2f}" for name in corners])
-    corners = [name for name in report.skew[0].vm if name != "tt"]
-    out += rst_table("Comparator VM at the skewed corners (mV)", ["Cell", "nmos", "pmos", "tt"] + corners, rows)
+                     f"{row.vm['tt'] * 1e3:.2f}"] + [f"{row.shift[name] * 1e3:+.2f}" for name in corners])
+    out += rst_table("Comparator VM at tt, 1.2 V, 27 °C, and its shift at the skewed processes (mV)",
+                     ["Cell", "nmos", "pmos", "tt"] + corners, rows)
     drawn, longer = report.skew
-    spread = lambda row: max(abs(row.vm[name] - row.vm["tt"]) for name in corners)
+    spread = lambda row: max(abs(row.shift[name]) for name in corners)
     area = lambda row: row.nmos.w * row.nmos.l + row.pmos.w * row.pmos.l
     choice = (f"The longer channel narrows the worst shift, but it multiplies the gate area on the floating gate by "
               f"{area(longer) / area(drawn):.1f}, and with it the parasitic that does not scale with the units, so "

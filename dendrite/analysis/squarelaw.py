@@ -197,6 +197,13 @@ def swept_vm(cell: Inverter, corner: Corner = TT) -> float:
         return simulated_switching_point(inverter_include(cell, Path(scratch)), cell.name, corner)
 
 
+def swept_input_at(cell: Inverter, level: float, corner: Corner = TT) -> float:
+    """Input at which the output of the DC sweep falls through a level, as a bench reading OUT decides."""
+    with tempfile.TemporaryDirectory(prefix="dendrite-") as scratch:
+        vin, vout = inverter_transfer(inverter_include(cell, Path(scratch)), cell.name, corner)
+    return crossing(vin, vout - level)
+
+
 # committed table of tt fits
 
 @dataclass
