@@ -525,9 +525,14 @@ def crossed_section(report: SizingReport) -> list[str]:
     drawn, longer = report.skew
     spread = lambda row: max(abs(row.shift[name]) for name in corners)
     area = lambda row: row.nmos.w * row.nmos.l + row.pmos.w * row.pmos.l
-    choice = (f"The longer channel narrows the worst shift, but it multiplies the gate area on the floating gate by "
-              f"{area(longer) / area(drawn):.1f}, and with it the parasitic that does not scale with the units, so "
-              "the drawn length is kept."
+    quarter = next(result for sizing in report.cells for result in sizing.stages if result.stage.name == "quarter")
+    narrowed = spread(drawn) - spread(longer)
+    at_input = lsb(narrowed * quarter.model.input_gain(quarter.stage.steps[0]))
+    choice = (f"The longer channel narrows the worst shift by {narrowed * 1e3:.1f} mV, about {at_input:.3f} LSB at "
+              f"the input, but it multiplies the gate area on the floating gate by {area(longer) / area(drawn):.1f}. "
+              "That gate charge adds to the part that does not scale with the units, which the MIM corners already "
+              f"turn into more than {SMALL_LSB:g} LSB, and the drawn cell keeps both temperatures of every corner "
+              "within ±0.75 LSB in the table above, so the drawn length is kept."
               if spread(longer) < spread(drawn) else
               "The longer channel does not narrow the worst shift, so the drawn length is kept.")
     out += [f"The worst shift is {spread(drawn) * 1e3:.1f} mV for the drawn cell and {spread(longer) * 1e3:.1f} mV at "

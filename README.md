@@ -49,7 +49,7 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 
 ## Sizing
 
-The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and an estimate of the wiring. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, and the thresholds at the corners.
+The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and the gate's wiring. The wiring of the inverters 1/4 and 3/4 is read net by net from their extracted blocks in `build/extracted/` (so `make extracted` comes first), and the half inverter and the Neurons, not laid out as blocks yet, keep an estimate of 0.5 fF to ground. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, what the sizing can't take out of the extracted gates, and the thresholds at the corners and at both temperatures of each.
 
 | Command | What it does |
 |---|---|
@@ -130,7 +130,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Cell | Ports | Purpose |
 |---|---|---|
-| inverter_comparator | A Y VDD VSS | near-minimum comparator of the inverters 1/4 and 3/4, sized for a switching point of 608 mV |
+| inverter_comparator | A Y VDD VSS | comparator of the inverters 1/4 and 3/4 (nmos 0.15/0.13 um, pmos 0.82/0.13 um), sized for a switching point of 634 mV |
 | inverter_half | A Y VDD VSS | the half inverter on Vin_up, sized for VDD/2 |
 | inverter_neuron1 | A Y VDD VSS | Neuron.1 inverter at about twice minimum area, sized for 591 mV |
 | inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
@@ -142,7 +142,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | substrate_ring | VSS VDD | p+ guard ring tied to VSS, with VDD carried across its west side on Metal2 |
 | nwell_ring | VDD VSS | n+ guard ring in an n-well loop tied to VDD, with VSS carried across on Metal2 |
 
-The switching points of 608, 591 and 596 mV are the `vm` of the three floating-gate inverters' descriptions. They are the targets that `python -m dendrite.analysis report` wrote into Sizing of the adc3 inverters (607.79, 591.43 and 596.19 mV), rounded to the millivolt, and the tests hold the descriptions to a fresh run of it.
+The switching points of 634, 591 and 596 mV are the `vm` of the three floating-gate inverters' descriptions. They are the targets that `python -m dendrite.analysis report` wrote into Sizing of the adc3 inverters (634.10, 591.43 and 596.19 mV), rounded to the millivolt, and the tests hold the descriptions to a fresh run of it.
 
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
 
