@@ -187,7 +187,7 @@ The third review read the plan after the block cells, the channel router and the
 Findings of the fourth review
 =============================
 
-The fourth review read the landed arrays, rings and rule checks against the plan, and then the changed plan against the next issues. Its findings bear on the floating-gate stages, of which the inverter 1/4 (quarter_inverter) is now built as the first block.
+The fourth review read the landed arrays, rings and rule checks against the plan, and then the changed plan against the next issues. Its findings bear on the floating-gate stages, of which the inverters 1/4 and 3/4 (quarter_inverter and three_quarter_inverter) are now built as blocks.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F1
      - The arrays alone put 4.0 fF (2:1) and 7.8 fF (4:1:1:1) on their top plates, so a 2.5 fF budget for a whole gate cannot hold.
      - The stages are sized on the parasitic of their extracted netlists, and only what sizing cannot take out is held small.
-     - Partly built. quarter_inverter's extracted gate carries 9.26 fF of wiring and coupling (README, Blocks, from ``make extracted`` at commit f79f0fb). The sizing on it comes with the threshold bench, and the threshold rows ``adc3:spec:transition_error_tt`` and ``adc3:spec:transition_error`` hold the result.
+     - Built for the inverters 1/4 and 3/4. The sizing reads each stage's gate wiring from its extracted block (9.26 fF on each, 11.15 fF with the inverter's gate and the switch) and sizes the shared comparator on it, pmos 0.82 um for a VM of 634 mV (Sizing of the adc3 inverters, Extracted gates of the inverter stages). ``test_bench_threshold_against_the_model`` in ``tests/test_threshold_extracted.py`` holds the bench's t2 and t6 at tt to the model at the extracted wiring within 5 mV, and the rows ``threshold_t2_tt`` and ``threshold_t6_tt`` of ``signoff/adc3.toml`` read +0.046 and +0.039 LSB in ``signoff run signoff/adc3.toml`` at commit deaebda. The Neurons still use the 0.5 fF estimate until they are laid out.
    * - F2
      - signoff's lvs refuses both ring cells, which hold no device.
      - Confirmed ``tool:`` rows for the two rings, the ring-closure check in their place, and each ring matched inside the blocks that hold it.
@@ -208,11 +208,11 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F3
      - The gate must leave the array's gap to reach an inverter beside the array, which a ban on every route under an array forbids.
      - The gate is the one route allowed under an array, on Metal1 or Metal2 under dummy units.
-     - Built in quarter_inverter. ``test_gate_is_the_only_route_under_the_array`` in ``tests/test_block.py`` holds that the block puts nothing but the gate's Metal2 under the array's plates. The extracted coupling report comes with the sizing.
+     - Built in quarter_inverter and three_quarter_inverter. ``test_gate_is_the_only_route_under_the_array`` in ``tests/test_block.py`` holds, for both stages, that the block puts nothing but the gate's Metal2 under the array's plates. Sizing of the adc3 inverters gives the route's wiring by net (2.41 fF to VSS, 0.56 fF to VDD, 0.11 fF to OUT, 0.03 fF to VIN_UP and 0.02 fF to RESETB on each stage).
    * - F4
      - Every exit from the arrays' gaps passes under an input strip or bus.
      - The gate crosses its own stage's input once, at a right angle, and the report shows the coupling.
-     - Built in quarter_inverter. ``test_gate_crosses_its_input_once_at_a_right_angle`` holds one crossing of A's Metal4 strip and none of its bus. The block adds 0.03 fF from the gate to VIN_UP over the array's own 1.43 fF (README, Blocks).
+     - Built in both stages. ``test_gate_crosses_its_input_once_at_a_right_angle`` holds one crossing of A's Metal4 strip and none of its bus. The route adds 0.03 fF from the gate to VIN_UP over the array's own 1.43 fF, and Sizing of the adc3 inverters shows the whole 1.46 fF moving t2 by +4.75 mV and t6 by −3.78 mV at tt. It adds to the input's weight, which the sizing takes out.
    * - F5
      - ``signoff extract`` in ``make`` would stop the build of an lvs fault, which then counts as not caught.
      - Extraction has its own target, ``make extracted``, which ``make check`` calls.
@@ -220,7 +220,7 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F6
      - Listing the ring as a cell of ``adc3.toml`` would bring back the lvs refusal with no row to cover it.
      - The block's netlist gives a ring no X line, and the configuration does not list it.
-     - Built. ``signoff/adc3.toml`` lists quarter_inverter, inverter_comparator, cmim_array_2_1 and reset_switch_p, and ``test_netlist_is_the_expected_one`` holds the block's netlist line by line.
+     - Built. ``signoff/adc3.toml`` lists quarter_inverter, three_quarter_inverter, inverter_comparator, inverter_buffer, cmim_array_2_1 and reset_switch_p, and ``test_netlist_is_the_expected_one`` holds the block's netlist line by line.
    * - F7
      - guard_ring_broken cannot be caught on the block, because the ring-closure check reads only ring descriptions.
      - The check reads a block description too, checks each ring instance in the block's coordinates, and proves that the instances meant to be inside lie in its inner box.
@@ -228,4 +228,4 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F8
      - A 10% spread of the 2:1 stages' parasitic moves their thresholds by 3.1 mV.
      - What sizing cannot take out is held under 0.03 LSB at the input.
-     - Not built. The sizing report at the corners comes with the threshold bench (``unbuilt:adc3:cell/threshold_inverters``), and the threshold rows hold the result.
+     - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda).

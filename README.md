@@ -47,6 +47,18 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 | `benches/inverter_buffer_edges.sp` | 10–90% rise and fall of the buffer into 50 fF | at most 2 ns at ss_hot |
 | `benches/cmim_array_ratio.sp` | coupling of each terminal of both arrays to the top plate, the ratio errors against the unit counts, and the top plate's parasitic to the dummies and substrate | ratio error within ±1% for each array, at every corner |
 
+## Benches and rows of adc3
+
+`benches/stage_threshold.sp` runs both extracted stages through real conversions at 2 MS/s. Each conversion is 250 ns of refresh with RESETB low, VIN_UP at VDD and SAMPLE low, then RESETB rises, and 2 ns later SAMPLE rises and VIN_UP moves to the input, for 250 ns of evaluation. OUT is read at the end of the evaluation, and a 16-step bisection with `alterparam` and `reset` finds the input at which it falls through VDD/2. The post script `benches/stage_threshold.py` prints each threshold, its error against VDD/4 (t2) or 3VDD/4 (t6) at the corner's own supply, and the gate's release step, the move of the gate between RESETB rising and the inputs moving.
+
+| Row | Limit | Where | Worst in the run |
+|---|---|---|---|
+| threshold_t2_tt, threshold_t6_tt | within ±0.1 LSB | tt | +0.046 LSB (t2) |
+| threshold_t2, threshold_t6 | within ±0.75 LSB | every corner | +0.382 LSB (t2, sf_cold) |
+| threshold_t2_crossed, threshold_t6_crossed | within ±0.75 LSB | every corner at −40 °C and at 125 °C | +0.624 LSB (t2, sf_cold at 125 °C) |
+
+The figures are those of `signoff run signoff/adc3.toml` at commit deaebda. At tt the bench reads t2 at 306.8 mV and t6 at 905.9 mV, 6.8 and 5.9 mV above their ideal places. The sizing puts VM on its target, and the bench decides at OUT = VDD/2, which lies 2 mV of gate above VM. Every threshold moves up at sf and down at fs, and the crossed temperatures matter. The comparator moves further at sf run hot than at sf_cold.
+
 ## Sizing
 
 The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and the gate's wiring. The wiring of the inverters 1/4 and 3/4 is read net by net from their extracted blocks in `build/extracted/` (so `make extracted` comes first), and the half inverter and the Neurons, not laid out as blocks yet, keep an estimate of 0.5 fF to ground. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, what the sizing can't take out of the extracted gates, and the thresholds at the corners and at both temperatures of each.
@@ -97,16 +109,17 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| comparator_pmos_missized | the comparator pmos widened from 0.50 to 2.00 um, which moved its switching point 70.5 to 84.1 mV above its target over the five corners (highest at ff_cold) in the faults check of `signoff run signoff/primitives.toml` at commit d7f6a3d | spec:comparator_switching_point |
+| comparator_pmos_missized | the comparator pmos widened from 0.82 to 3.28 um, which a DC sweep of the schematic at tt puts 67.3 mV above the drawn cell's switching point. Its build writes only the five inverters, because the stages' ring has no room for the wider cell | spec:comparator_switching_point |
 | strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
 | cmim_pitch_cut | the array writer places units 0.05 um inside the pitch, so the 7 um bottom plates are 7.25 − 0.05 − 7 = 0.2 um apart (the wide-metal check measured 0.200 um on a patched copy of d7f6a3d) | drc (M5.b) |
-| cmim_placement_mirrored | the array writer reads each row of the placement from the east | the common-centroid check (`the placement puts`) |
+| cmim_placement_mirrored | the array writer reads each row of the placement from the east. Its build writes only cmim_array_2_1, because the block writer refuses the stages on a mirrored array before the check could read it | the common-centroid check (`the placement puts`) |
 | ring_loop_gap | the east side of every ring loop starts one grid step (5 nm) above the south side | the ring-closure check (`ring open`) |
 | substrate_tie_dropped | the VSS rail of the inverters and the transmission gate is drawn without its p+ tie | the latch-up check on inverter_comparator (`no pSD-PWell tie`) |
 | cmim_plate_space_cut | the array writer places units 0.015 um inside the pitch, so the 7 um bottom plates are 0.235 um apart (measured as above) | the wide-metal check on cmim_array_2_1 (`M5.e`), which the kit's deck does not see |
 | guard_ring_broken (adc3) | quarter_inverter_ring, the ring round the inverter 1/4 and its reset switch, leaves a 0.1 um gap in its Activ and Metal1 loops, which lvs does not see because the loop is still one piece | the ring-closure check on quarter_inverter (`ring open`) |
 | cap_spacing_cut (adc3) | cmim_array_2_1, the array of the inverter 1/4, gets a 7.2 um pitch (its description's floor is cut to let it through), so its bottom plates are 0.2 um apart | drc (M5.b) |
 | refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
+| inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis puts t2 1.2 LSB low. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
 
 ## Layout of the repository
 
@@ -210,7 +223,7 @@ The writer refuses a layout whose route would come closer than 0.21 um to a shap
 | OUT | output | the inverter's output |
 | VDD, VSS | supply | VDD also drives the array's B unit, the stage's reference |
 
-quarter_inverter is 38.08 × 36.24 um (1,380 um², of which the array is 931 um²), from its LEF. The extracted netlist of `make extracted` at commit f79f0fb gives the gate 9.26 fF of wiring and coupling (6.48 fF to VSS, 1.46 fF to VIN_UP, 1.18 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB) beside its three 5.8 um units (154.2 fF at typ, three times the 51.39 fF above) and the devices' own capacitance, which the models give. Of the coupling to VIN_UP and VDD, 1.43 fF and 0.65 fF are the array's own, as in its extracted netlist alone, and the block adds 0.03 fF to VIN_UP where the gate crosses A's strip. The sizing report will break the gate's parasitic into its parts and size the stage on it.
+quarter_inverter is 38.08 × 36.24 um (1,380 um², of which the array is 931 um²), from its LEF. The extracted netlist of `make extracted` at commit deaebda gives the gate 9.26 fF of wiring and coupling (6.46 fF to VSS, 1.46 fF to VIN_UP, 1.21 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB) beside its three 5.8 um units (154.2 fF at typ, three times the 51.39 fF above) and the devices' own capacitance, which the models give. Of the coupling to VIN_UP and VDD, 1.43 fF and 0.65 fF are the array's own, as in its extracted netlist alone, and the block adds 0.03 fF to VIN_UP where the gate crosses A's strip. Sizing of the adc3 inverters breaks the gate's parasitic into its parts and sizes the comparator on it.
 
 The inverter 3/4 stage, three_quarter_inverter, is the same stage with its B unit on a reference of its own (the internal net REFERENCE). An inverter_buffer driven by SAMPLE holds the reference at VDD while SAMPLE is low (refresh) and pulls it to ground while SAMPLE is high (evaluation), which puts the threshold at three quarters of VDD. The comparator inverter, the reset switch and the ring are placed as in quarter_inverter, so the gate takes the same route. The driver is placed east of the array, outside the ring, and its output reaches B on a Metal3 track in the channel like any other net.
 
@@ -222,7 +235,7 @@ The inverter 3/4 stage, three_quarter_inverter, is the same stage with its B uni
 | OUT | output | the inverter's output |
 | VDD, VSS | supply | VDD and VSS of the stage and of the driver |
 
-three_quarter_inverter is 42.01 × 37.435 um (1,573 um²), from its LEF. The extracted netlist of `make extracted` at commit 00066aa gives the gate the same 9.26 fF of wiring and coupling as in quarter_inverter (6.48 fF to VSS, 1.46 fF to VIN_UP, 0.65 fF to REFERENCE, 0.53 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB). The 0.65 fF to REFERENCE is the array's own coupling from TOP to B, which quarter_inverter has on VDD. It moves with the reference, so it adds to the B unit's weight instead of loading the gate. The reference net has 15.1 fF of wiring and coupling beside its unit (8.14 fF to VSS, 4.41 fF to VIN_UP, 1.31 fF to VDD, 0.65 fF to the gate and 0.57 fF to SAMPLE). The study deck `benches/study/reference_settling.sp`, run on the same build at ss, 125 °C and 1.08 V, shows that the extracted stage's reference comes within 1 mV of ground 1.53 ns after SAMPLE rises and within 1 mV of VDD 2.39 ns after it falls.
+three_quarter_inverter is 42.01 × 37.435 um (1,573 um²), from its LEF. The extracted netlist of `make extracted` at commit deaebda gives the gate the same 9.26 fF of wiring and coupling as in quarter_inverter (6.46 fF to VSS, 1.46 fF to VIN_UP, 0.65 fF to REFERENCE, 0.56 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB). The 0.65 fF to REFERENCE is the array's own coupling from TOP to B, which quarter_inverter has on VDD. It moves with the reference, so it adds to the B unit's weight instead of loading the gate. The reference net has 15.1 fF of wiring and coupling beside its unit (8.14 fF to VSS, 4.41 fF to VIN_UP, 1.31 fF to VDD, 0.65 fF to the gate and 0.57 fF to SAMPLE). The study deck `benches/study/reference_settling.sp`, run at ss, 125 °C and 1.08 V on the build of commit 00066aa, before the ring grew by 0.4 um for the wider comparator (the reference net's figures above are the same in both builds), shows that the extracted stage's reference comes within 1 mV of ground 1.53 ns after SAMPLE rises and within 1 mV of VDD 2.39 ns after it falls.
 
 ## Adding a cell
 
