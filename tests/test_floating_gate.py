@@ -260,8 +260,10 @@ def test_ngspice_runs_fail_without_ngspice(comparator, monkeypatch):
 def quarter(comparator):
     table = read_table()
     nmos, pmos = table.law(comparator.nmos, comparator.vm), table.law(comparator.pmos, comparator.vm)
+    # the comparator is sized for the extracted stage, so the model takes its wiring from there
     stage = analysis.stage("quarter")
-    model = analysis.gate_model(stage, comparator, switching_point(VDD, nmos, pmos))
+    wiring = analysis.stage_wiring(stage, ROOT / "build" / "extracted")
+    model = analysis.gate_model(stage, comparator, switching_point(VDD, nmos, pmos), analysis.TT, wiring)
     return stage, model, nmos, pmos, analysis.swept_vm(comparator)
 
 
@@ -269,7 +271,7 @@ def transient_error(comparator, quarter, model) -> float:
     """Input-referred distance of the gate from the inverter's DC VM, with VIN at the model's threshold."""
     stage, _, _, _, swept = quarter
     step = stage.steps[0]
-    gate = analysis.evaluated_gate(stage, comparator, step, model.threshold(step))
+    gate = analysis.evaluated_gate(stage, comparator, step, model.threshold(step), wiring=model.wiring)
     return (gate - swept) * model.input_gain(step)
 
 
@@ -315,7 +317,7 @@ def test_planted_model_errors_fail_the_transient(comparator, quarter, error):
 
 @pytest.fixture(scope="module")
 def fresh_report():
-    return analysis.analyse(PRIMITIVES)
+    return analysis.analyse(PRIMITIVES, extracted=ROOT / "build" / "extracted")
 
 
 def test_descriptions_hold_the_sizing(fresh_report):

@@ -61,12 +61,14 @@ def edit(source: Path, case: dict, out: Path) -> db.DBox | None:
         top.shapes(layout.layer(*LAYERS[add["layer"]])).insert(box)
         changed.insert(box)
 
-    # a move is given either as a distance or as the x at which the instance's east edge must land, so that
-    # a case keeps its meaning when the leaf's width changes
+    # a move is given either as a distance or as the x of the instance's east edge or the y of its south edge
+    # where it must land, so that a case keeps its meaning when the leaf's size changes
     for move in case.get("move", []):
         placed = instance(top, move["instance"])
         if "east_to" in move:
             by = (round(move["east_to"] / dbu) - placed.bbox().right, 0)
+        elif "south_to" in move:
+            by = (0, round(move["south_to"] / dbu) - placed.bbox().bottom)
         else:
             by = (round(move["by"][0] / dbu), round(move["by"][1] / dbu))
         placed.transform(db.Trans(db.Vector(*by)))
