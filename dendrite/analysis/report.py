@@ -476,7 +476,7 @@ def extracted_section(report: SizingReport, by_stage) -> list[str]:
                      ["Stage", "Part", "Coupling (fF)", "Threshold (mV)", "Threshold (LSB)", "Limit"], rows)
     if over:
         out += [f"Over the limit: {', '.join(over)}. The fixed part is mostly the array's own top plate to VSS and "
-                "the gate route, so a shorter or higher route is the next step for the remainder.", ""]
+                "the gate route, so a shorter route is the next step for the remainder.", ""]
     else:
         out += ["Every part is under the limit.", ""]
     return out
