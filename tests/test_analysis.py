@@ -247,3 +247,26 @@ def test_vm_command_prints_the_estimate_and_the_sweep(capsys):
         assert difference == pytest.approx(estimate - swept, abs=0.15)
         assert abs(difference) <= 1000 * TOLERANCE_V
 
+
+
+# the input at which the output falls through a level
+
+def test_input_at_a_level_against_the_switching_point():
+    # at VM the output equals the input, so the input at which the output falls through VM is VM
+    cell = load(ROOT / "cells" / "primitives" / "inverter_comparator.py")
+    vm = analysis.swept_vm(cell)
+    assert analysis.swept_input_at(cell, vm) == pytest.approx(vm, abs=0.001)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.7), (0.7, 0.5)])
+def test_input_at_a_level_falls_as_the_level_rises(low, high):
+    cell = load(ROOT / "cells" / "primitives" / "inverter_comparator.py")
+    at = {level: analysis.swept_input_at(cell, level) for level in (low, high)}
+    assert at[min(low, high)] > at[max(low, high)]
+
+
+@pytest.mark.parametrize("level", [1.21, -0.01])
+def test_input_at_a_level_outside_the_output_fails(level):
+    cell = load(ROOT / "cells" / "primitives" / "inverter_comparator.py")
+    with pytest.raises(AnalysisError):
+        analysis.swept_input_at(cell, level)

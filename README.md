@@ -109,7 +109,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| comparator_pmos_missized | the comparator pmos widened from 0.82 to 3.28 um, which a DC sweep of the schematic at tt puts 67.3 mV above the drawn cell's switching point. Its build writes only the five inverters, because the stages' ring has no room for the wider cell | spec:comparator_switching_point |
+| comparator_pmos_missized | the comparator pmos widened from 0.82 to 3.28 um, which a DC sweep of the schematic at tt (`swept_vm` of the hand analysis, run at commit d150fa5) puts 67.3 mV above the drawn cell's switching point. Its build writes only the five inverters, because the stages' ring has no room for the wider cell | spec:comparator_switching_point |
 | strap_open | every nmos-to-pmos drain strap stops in the middle of the gap | lvs |
 | cmim_pitch_cut | the array writer places units 0.05 um inside the pitch, so the 7 um bottom plates are 7.25 − 0.05 − 7 = 0.2 um apart (the wide-metal check measured 0.200 um on a patched copy of d7f6a3d) | drc (M5.b) |
 | cmim_placement_mirrored | the array writer reads each row of the placement from the east. Its build writes only cmim_array_2_1, because the block writer refuses the stages on a mirrored array before the check could read it | the common-centroid check (`the placement puts`) |
@@ -119,7 +119,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | guard_ring_broken (adc3) | quarter_inverter_ring, the ring round the inverter 1/4 and its reset switch, leaves a 0.1 um gap in its Activ and Metal1 loops, which lvs does not see because the loop is still one piece | the ring-closure check on quarter_inverter (`ring open`) |
 | cap_spacing_cut (adc3) | cmim_array_2_1, the array of the inverter 1/4, gets a 7.2 um pitch (its description's floor is cut to let it through), so its bottom plates are 0.2 um apart | drc (M5.b) |
 | refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
-| inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis puts t2 1.20 LSB low, and the faults check of `signoff run signoff/adc3.toml` at commit 38dafde measured −1.23 LSB at tt. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
+| inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis (`gate_model` at tt on the extracted wiring, run at commit d150fa5) puts t2 1.20 LSB low, and the faults check of `signoff run signoff/adc3.toml` at commit 38dafde measured −1.23 LSB at tt. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
 
 ## Layout of the repository
 
