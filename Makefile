@@ -15,7 +15,7 @@ LIBRARY := $(wildcard dendrite/*.py dendrite/*/*.py dendrite/templates/*.j2)
 # the geometric checks pick rings and arrays by name and list the blocks that hold a ring, which tests hold to the descriptions
 RINGS := $(filter %_ring,$(CELLS))
 ARRAYS := $(filter cmim_array_%,$(CELLS))
-RING_BLOCKS := quarter_inverter three_quarter_inverter
+RING_BLOCKS := quarter_inverter three_quarter_inverter neuron1 neuron0
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT := $(GDS) $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/lef/%.lef)

@@ -169,6 +169,19 @@ class ResetSwitch(Cell):
         return {"pmos": self.pmos}
 
 
+@dataclass
+class NmosResetSwitch(Cell):
+    """An nmos that parks a floating gate D at ground while RESET is high."""
+
+    nmos: Mos | None = None
+    port_order: tuple[str, ...] = ("RESET", "D", "VSS")
+    family: ClassVar[str] = "reset_switch_n"
+    required_ports: ClassVar[tuple[str, ...]] = ("RESET", "D", "VSS")
+
+    def devices(self) -> dict[str, Mos]:
+        return {"nmos": self.nmos}
+
+
 RING_MIN_WIDTH_UM = 0.30
 RING_SIDES = ("north", "south", "east", "west")
 

@@ -12,6 +12,7 @@ DOCUMENTED_PORTS = {
     "SubstrateRing": ["VSS", "VDD"],
     "NwellRing": ["VDD", "VSS"],
     "ResetSwitch": ["RESETB", "D", "VDD"],
+    "NmosResetSwitch": ["RESET", "D", "VSS"],
 }
 
 

@@ -11,8 +11,8 @@ from dendrite.layout import block as block_layout, cmim_array, drawing_for
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocks_refused"
-LEAVES = sorted((ROOT / "cells" / "primitives").glob("*.py")) + [ROOT / "cells" / "adc3" / "quarter_inverter_ring.py"]
-STAGES = ["quarter_inverter", "three_quarter_inverter"]
+LEAVES = sorted((ROOT / "cells" / "primitives").glob("*.py")) + sorted((ROOT / "cells" / "adc3").glob("*_ring.py"))
+STAGES = ["quarter_inverter", "three_quarter_inverter", "neuron1", "neuron0"]
 
 
 def stage_path(name: str) -> Path:
@@ -124,7 +124,7 @@ def test_gate_is_the_only_route_under_the_array(stage):
     drawn = block_layout.drawing(block, drawings)
     placed = block_layout.place(block, drawings)
     # the units' plates, not the buses below them
-    plates = db.Region([db.Box(*placed["array"].rect(rect)) for rect in drawings["cmim_array_2_1"].footprints])
+    plates = db.Region([db.Box(*placed["array"].rect(rect)) for rect in drawings[block.instance("array").cell].footprints])
     array = db.Region(plates.bbox())
     gate = db.Region()
     for layer, rect in drawn.paint:
@@ -141,18 +141,23 @@ def test_gate_crosses_its_input_once_at_a_right_angle(stage):
     block, drawings = stage
     drawn = block_layout.drawing(block, drawings)
     placed = block_layout.place(block, drawings)
-    array = drawings["cmim_array_2_1"]
-
-    # A's Metal4 strips start at A's bus; the strips of the buses below it only pass over it
-    bus = next(rect for port, layer, rect in array.labels if port == "A")
-    strips = db.Region([db.Box(*placed["array"].rect(rect)) for layer, rect in array.paint
-                        if layer == "metal4" and bus[1] - 50 <= rect[1] <= bus[3] and rect[3] - rect[1] > 1000])
-    buses = db.Region(db.Box(*placed["array"].rect(bus)))
+    array = drawings[block.instance("array").cell]
     gate = db.Region([db.Box(*rect) for layer, rect in drawn.paint if layer == "metal2"])
 
-    crossings = (gate & strips).merged()
-    assert crossings.count() == 1 and (gate & buses).is_empty()
-    box = crossings.bbox()
+    # each terminal's Metal4 strips start at its bus; the strips of the buses below it only pass over it
+    crossed = {}
+    for terminal, _, bus in array.labels:
+        if terminal in ("TOP", "VSS"):
+            continue
+        strips = db.Region([db.Box(*placed["array"].rect(rect)) for layer, rect in array.paint
+                            if layer == "metal4" and bus[1] - 50 <= rect[1] <= bus[3] and rect[3] - rect[1] > 1000])
+        assert not strips.is_empty(), terminal
+        assert (gate & db.Region(db.Box(*placed["array"].rect(bus)))).is_empty(), f"the gate crosses {terminal}'s bus"
+        crossed[terminal] = (gate & strips).merged()
+
+    # only A, the stage's input, and only once
+    assert {terminal: region.count() for terminal, region in crossed.items() if not region.is_empty()} == {"A": 1}
+    box = crossed["A"].bbox()
     # the 0.2 um gate wire runs east to west under a 0.3 um strip that runs north to south
     assert (box.width(), box.height()) == (cmim_array.STRIP, block_layout.GATE)
 

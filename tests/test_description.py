@@ -39,6 +39,9 @@ REFUSED = [
     ("reset_switch_nmos", "pmos.device"),
     ("reset_switch_reordered_ports", "ports"),
     ("reset_switch_missing_pmos", "pmos"),
+    ("reset_switch_n_pmos", "nmos.device"),
+    ("reset_switch_n_missing_nmos", "nmos"),
+    ("reset_switch_n_reordered_ports", "ports"),
 ]
 
 # case file, device, attribute, value just inside the limit
@@ -95,7 +98,7 @@ def test_primitives_load_together():
     cells = load_all(PRIMITIVES)
     names = {cell.name for cell in cells}
     assert {"inverter_comparator", "inverter_half", "inverter_neuron1", "inverter_neuron0", "inverter_buffer",
-            "transmission_gate_sampler", "reset_switch_p"} <= names
+            "transmission_gate_sampler", "reset_switch_p", "reset_switch_n"} <= names
 
 
 # refusals through the command line

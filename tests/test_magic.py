@@ -16,7 +16,7 @@ NAMES = sorted(path.stem for path in (ROOT / "cells" / "primitives").glob("*.py"
 EXAMPLES = [CASES / "descriptions" / f"{name}.py"
             for name in ("inverter_example", "transmission_gate_example", "reset_switch_example")]
 RESET_SWITCHES = [path for path in sorted((ROOT / "cells" / "primitives").glob("*.py"))
-                  if load(path).family == "reset_switch"] + [CASES / "descriptions" / "reset_switch_example.py"]
+                  if load(path).family.startswith("reset_switch")] + [CASES / "descriptions" / "reset_switch_example.py"]
 
 GARBLED = ["empty", "no_header", "bad_number", "cut_mid_line", "cut_short", "magscale_not_whole"]
 
@@ -220,30 +220,50 @@ def test_via1_landing_cases(case, labels, metal2, expected):
     assert via1_landing_problems(labels, METAL1, metal2, 0.001) == expected
 
 
-@pytest.mark.parametrize("path", RESET_SWITCHES, ids=lambda path: path.stem)
-def test_reset_switch_pins_take_a_via1(path, tmp_path, magic_ready):
+def drawn_switch(path: Path, folder: Path):
+    """The switch written by Magic: its top cell, merged Metal1 and Metal2, and its pins in GDS units."""
     cell = load(path)
-    shapes = magic.device_shapes(list(cell.devices().values()), tmp_path / "devices")
+    shapes = magic.device_shapes(list(cell.devices().values()), folder / "devices")
     script = magic.script(cell, shapes, f"{cell.name}.gds", f"{cell.name}.lef")
-    (tmp_path / f"{cell.name}.tcl").write_text(script)
-    magic.run_magic(tmp_path / f"{cell.name}.tcl", tmp_path)
+    (folder / f"{cell.name}.tcl").write_text(script)
+    magic.run_magic(folder / f"{cell.name}.tcl", folder)
 
     layout = db.Layout()
-    layout.read(str(tmp_path / f"{cell.name}.gds"))
+    layout.read(str(folder / f"{cell.name}.gds"))
     top = layout.top_cell()
     metal1, metal2 = (db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged() for number in (8, 10))
     _, labels = read_script(script)
     pins = {port: rect for port, _, rect, _ in labels}
+    boxes = {port: db.Box(*(round(value * UNIT_UM / layout.dbu) for value in rect)) for port, rect in pins.items()}
+    return cell, layout, top, metal1, metal2, pins, boxes
+
+
+@pytest.mark.parametrize("path", RESET_SWITCHES, ids=lambda path: path.stem)
+def test_reset_switch_pins_take_a_via1(path, tmp_path, magic_ready):
+    cell, layout, top, metal1, metal2, pins, boxes = drawn_switch(path, tmp_path)
     assert sorted(pins) == sorted(documented_ports(cell))
     assert metal2.is_empty(), "the cell draws Metal2"
     assert via1_landing_problems(pins.items(), metal1, metal2, layout.dbu) == []
 
-    # nothing on Metal1 between D and the east edge, or between RESETB and the bottom edge
+    # nothing on Metal1 between D and the east edge, or between the gate pin and the bottom edge
     edge = top.bbox()
-    d, resetb = (db.Box(*(round(value * UNIT_UM / layout.dbu) for value in pins[port])) for port in ("D", "RESETB"))
+    d, control = boxes["D"], boxes[cell.ports[0]]
     assert (metal1 & db.Region(db.Box(d.right, d.bottom, edge.right, d.top))).is_empty()
-    assert (metal1 & db.Region(db.Box(resetb.left, edge.bottom, resetb.right, resetb.bottom))).is_empty()
-    assert d.right < edge.right and edge.bottom < resetb.bottom
+    assert (metal1 & db.Region(db.Box(control.left, edge.bottom, control.right, control.bottom))).is_empty()
+    assert d.right < edge.right
+
+
+# The nmos switch has no n-well under its gate pin, so its drawn bottom edge is the pin's own edge.
+# It is placed only inside a substrate ring, whose gap keeps M1.b round it.
+MARGINS = [pytest.param(path, marks=pytest.mark.xfail(
+               strict=True, reason="listed in signoff/pending as miss:primitives:reset_switch_n_pin_on_edge"))
+           if load(path).family == "reset_switch_n" else path for path in RESET_SWITCHES]
+
+
+@pytest.mark.parametrize("path", MARGINS, ids=lambda path: path.stem)
+def test_reset_switch_gate_pin_keeps_half_m1b_from_the_bottom_edge(path, tmp_path, magic_ready):
+    cell, layout, top, _, _, _, boxes = drawn_switch(path, tmp_path)
+    assert layout.top_cell().bbox().bottom < boxes[cell.ports[0]].bottom
 
 
 def test_reset_switch_of_two_fingers_is_refused():

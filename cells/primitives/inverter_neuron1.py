@@ -3,6 +3,6 @@ from dendrite import Inverter, Mos
 cell = Inverter(
     "inverter_neuron1",
     nmos=Mos("sg13_lv_nmos", w=0.30, l=0.13),
-    pmos=Mos("sg13_lv_pmos", w=0.37, l=0.13),
-    vm=0.591,
+    pmos=Mos("sg13_lv_pmos", w=0.23, l=0.13),
+    vm=0.568,
 )

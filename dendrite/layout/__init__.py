@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ..description import Cell, CmimArray, Inverter, ResetSwitch, Ring, TransmissionGate
+from ..description import Cell, CmimArray, Inverter, NmosResetSwitch, ResetSwitch, Ring, TransmissionGate
 from . import cmim_array, inverter, reset_switch, ring, transmission_gate
 from .devices import DeviceShape
 from .drawing import Drawing, pins_hold_via1
@@ -17,7 +17,7 @@ def drawing_for(cell: Cell, shapes: dict[str, DeviceShape]) -> Drawing:
         result = inverter.drawing(cell, shapes)
     elif isinstance(cell, TransmissionGate):
         result = transmission_gate.drawing(cell, shapes)
-    elif isinstance(cell, ResetSwitch):
+    elif isinstance(cell, (ResetSwitch, NmosResetSwitch)):
         result = reset_switch.drawing(cell, shapes)
     else:
         raise ValueError(f"{cell.source}: no layout writer for {type(cell).__name__}")

@@ -193,12 +193,18 @@ def leaf_obstacles(block: Block, drawings: dict[str, Drawing], placed: dict[str,
     pins = block.pins()
     for name, where in placed.items():
         drawing = drawings[where.instance.cell]
+        vias = [rect for layer, rect in drawing.paint if layer.startswith("via")]
         for layer, rect in drawing.paint:
             if layer not in ROUTED:
                 continue
             # a shape over a label is taken as that pin's metal, which holds for the via stacks and
             # strips that the leaf writers put on their pins
-            nets = {pins[(name, port)] for port, _, label in drawing.labels if not apart(rect, label, 0)}
+            over = [(port, label_layer, label) for port, label_layer, label in drawing.labels if not apart(rect, label, 0)]
+            nets = {pins[(name, port)] for port, _, _ in over}
+            if len(nets) > 1:
+                # a strip that runs across other terminals' buses belongs to the one it meets through a via
+                nets = {pins[(name, port)] for port, label_layer, label in over
+                        if label_layer == layer or any(not apart(via, rect, 0) and not apart(via, label, 0) for via in vias)}
             net = nets.pop() if len(nets) == 1 else None
             occupancy.add(layer, where.rect(rect), net, f"{name} ({where.instance.cell})")
 

@@ -1,0 +1,3 @@
+from dendrite import NmosResetSwitch
+
+cell = NmosResetSwitch("reset_switch_n_missing_nmos")
