@@ -59,6 +59,21 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 
 The figures are those of `signoff run signoff/adc3.toml` at commit deaebda. At tt the bench reads t2 at 306.8 mV and t6 at 905.9 mV, 6.8 and 5.9 mV above their ideal places. The sizing puts VM on its target, and the bench decides at OUT = VDD/2, which lies 2 mV of gate above VM. Every threshold moves up at sf and down at fs, and the crossed temperatures matter. The comparator moves further at sf run hot than at sf_cold.
 
+`benches/neuron_threshold.sp` runs Neuron.1, Neuron.0 and both inverter stages through the same conversions, with eight instances bisected in the same runs. Each Neuron instance holds its regenerated inputs at the code of the step it decides. Neuron.1 decides t2 with V12B high and t6 with it low, and Neuron.0 decides t1, t3, t5 and t7 with V14B V12B V34B at 111, 011, 001 and 000. The regenerated inputs sit at ground in refresh and move with VIN_DOWN, and RESET falls as RESETB rises. Unlike stage_threshold, the bench also runs the falling edge. After OUT is read at the end of the evaluation, SAMPLE and every input return to their refresh levels while the gates float, and the resets close 2 ns later. The post script `benches/neuron_threshold.py` prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `neuron1_t2_mv`, `neuron1_t6_mv`, `neuron0_t1_mv` to `neuron0_t7_mv` | threshold of each Neuron step |
+| `neuron1_t2_error_lsb` and so on | its error against k·VDD/8 at the corner's own supply, in LSB of 150 mV |
+| `neuron1_release_mv`, `neuron0_release_mv` | move of the gate from just before the reset opens to just before the inputs move, read on neuron1_t2 and neuron0_t1 |
+| `quarter_t2_mv`, `three_quarter_t6_mv` | thresholds of the inverter 1/4 and 3/4 |
+| `t2_distance_mv`, `t6_distance_mv` | Neuron.1 less the inverter 1/4 at t2, and less the inverter 3/4 at t6 |
+| `neuron1_excursion_mv`, `neuron0_excursion_mv`, `quarter_excursion_mv`, `three_quarter_excursion_mv` | largest move of the block's gates past their park rail (ground for a Neuron, VDD for an inverter stage) from the read-out on, in the runs at VIN = 0 and VIN = VDD |
+
+A threshold whose search did not close prints nothing, and neither does a distance that needs it. No row reads the bench yet.
+
+Both decks are written by `benches/threshold_deck.py` from their lists of instances, so the bisection is one piece of code, and a test holds the committed decks to its output. After a change, run `python3 benches/threshold_deck.py` and commit the decks with it. stage_threshold keeps its phases, without the falling edge.
+
 ## Sizing
 
 The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and the gate's wiring. The wiring of the inverters 1/4 and 3/4 is read net by net from their extracted blocks in `build/extracted/` (so `make extracted` comes first), and the half inverter and the Neurons, not laid out as blocks yet, keep an estimate of 0.5 fF to ground. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, what the sizing can't take out of the extracted gates, and the thresholds at the corners and at both temperatures of each.
