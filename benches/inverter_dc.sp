@@ -14,8 +14,8 @@ EIN a 0 unit 0 {vdd}
 * thresholds do.
 ETARGET_COMPARATOR target_comparator 0 vdd 0 0.528333
 ETARGET_HALF target_half 0 vdd 0 0.5
-ETARGET_NEURON1 target_neuron1 0 vdd 0 0.4925
-ETARGET_NEURON0 target_neuron0 0 vdd 0 0.496667
+ETARGET_NEURON1 target_neuron1 0 vdd 0 0.473333
+ETARGET_NEURON0 target_neuron0 0 vdd 0 0.4825
 ETARGET_BUFFER target_buffer 0 vdd 0 0.5
 
 * inverters, unloaded
