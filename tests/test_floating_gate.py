@@ -337,6 +337,10 @@ def test_reset_switch_is_the_analysed_pmos():
     assert load(PRIMITIVES / "reset_switch_p.py").pmos == analysis.RESET_PMOS
 
 
+def test_neuron_reset_switch_is_the_analysed_nmos():
+    assert load(PRIMITIVES / "reset_switch_n.py").nmos == analysis.RESET_NMOS
+
+
 def test_every_transient_check_is_within_tolerance(fresh_report):
     assert fresh_report.transient
     for (stage, k), error in fresh_report.transient.items():

@@ -132,3 +132,47 @@ def test_couplings_to_moving_nets_are_small(quarter_gate, models):
         for net, moved in gate.moving.items():
             if net not in ("vin_up", "reference"):
                 assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, net)
+
+
+# a Neuron's parts on the hand-written block, with ngspice's gate charge and release step
+
+CASES = ROOT / "tests" / "cases" / "extracted"
+
+
+@pytest.fixture(scope="module")
+def neuron1_gate():
+    from dendrite.analysis.report import extracted_gate
+
+    stage = analysis.stage("neuron1")
+    cell = load(ROOT / "cells" / "primitives" / "inverter_neuron1.py")
+    vm = analysis.swept_vm(cell)
+    wiring = stage_wiring(stage, CASES)
+    return analysis.gate_model(stage, cell, vm, TT, wiring), extracted_gate(stage, cell, vm, wiring, CASES)
+
+
+def test_neuron1_couplings_by_hand(neuron1_gate):
+    # Cc dV / C_in, dV the net's swing against the gate's from the release to the threshold: OUT falls
+    # from VDD to VM with the gate, V12B rises to VDD at t2 and stays at ground at t6
+    model, gate = neuron1_gate
+    vm, c_in = model.vm, model.input_capacitance
+    wiring = dict(model.wiring)
+    assert gate.moving_steps["output"][2] == pytest.approx(wiring["output"] * TT.vdd / c_in, rel=0.1)
+    assert gate.moving_steps["v12b"][2] == pytest.approx(-wiring["v12b"] * (TT.vdd - vm) / c_in, rel=0.1)
+    assert gate.moving_steps["v12b"][6] == pytest.approx(wiring["v12b"] * vm / c_in, rel=0.1)
+
+
+def test_neuron1_cap_corner_remainder_by_hand(neuron1_gate):
+    # Vth = (VM (3C + X) - C V12B) / 2C with X what does not scale with the unit C, once the wiring to
+    # VIN_DOWN and V12B is put with the units it lies beside
+    model, gate = neuron1_gate
+    wired = dict(model.wiring)
+    ca, cb = wired["vin_down"], wired["v12b"]
+    for k, v12b in ((2, TT.vdd), (6, 0.0)):
+        step = next(step for step in model.stage.steps if step.k == k)
+        typical = model.threshold(step)
+        fixed = typical * (2 * model.unit + ca) - model.vm * (3 * model.unit + ca + cb) + (model.unit + cb) * v12b
+        for cap, moved in gate.remainder_steps.items():
+            unit = analysis.release_step(model.stage, load(ROOT / "cells" / "primitives" / "inverter_neuron1.py"),
+                                         TT, model.wiring, cap).unit
+            by_hand = (model.vm * (3 * unit + ca + cb) - (unit + cb) * v12b + fixed) / (2 * unit + ca) - typical
+            assert moved[k] == pytest.approx(by_hand, rel=0.15), (cap, k)

@@ -2,7 +2,7 @@
 
 # Each name lives in its own module and is only imported here. A test that patches a name must
 # patch that module (spice.NGSPICE, for one), because a patch on this package reaches no caller.
-from .extracted import Extracted, ExtractionError, array_own, read_extracted, stage_wiring
+from .extracted import Extracted, ExtractionError, array_own, read_extracted, stage_own, stage_wiring
 from .floating_gate import (ESTIMATE, GROUNDED_REFERENCE, RESET_NMOS, RESET_PMOS, SHARED_STEPS, STAGES, TRANSITIONS,
                             UNIT_SIDE_UM, WIRING_F, ChargeCurve, Coupling, GateModel, Release, Stage, Step,
                             charge_curves, charge_sweep, evaluated_gate, gate_model, read_charge, release_step,

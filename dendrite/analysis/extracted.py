@@ -182,11 +182,15 @@ def stage_wiring(stage, folder: str | Path = Path("build/extracted")) -> tuple[t
     names = {block.lower(): model for block, model in stage.nets}
 
     units = extracted.unit_count(GATE, UNIT_SIDE_UM)
-    input_net = next(block for block, model in stage.nets if model == stage.input)
-    expected = sum(coupling.units for coupling in stage.couplings)
-    if sum(units.values()) != expected or units.get(extracted.net(input_net), 0) != stage.input_units:
-        raise ExtractionError(f"{stage.block}: the gate holds units {units}, not {expected} with "
-                              f"{stage.input_units} on {input_net}")
+    expected = stage.unit_nets()
+    found = {}
+    for net, count in units.items():
+        model = names.get(net.lower(), net)
+        found[model] = found.get(model, 0) + count
+    if found != expected:
+        blocks = {model: block for block, model in stage.nets}
+        wanted = ", ".join(f"{count} on {blocks.get(net, net)}" for net, count in expected.items())
+        raise ExtractionError(f"{stage.block}: the gate holds units {units}, not {wanted}")
     # the inverter's two gates and the reset switch's drain
     if extracted.transistors_on(GATE) != 3:
         raise ExtractionError(f"{stage.block}: {extracted.transistors_on(GATE)} transistors on the gate, not 3")
@@ -208,4 +212,19 @@ def array_own(cell: str = "cmim_array_2_1", folder: str | Path = Path("build/ext
     for net, farads in extracted.wiring(ARRAY_TOP).items():
         name = "VSS" if net == SUBSTRATE else net
         own[name] = own.get(name, 0.0) + farads
+    return own
+
+
+def stage_own(stage, folder: str | Path = Path("build/extracted")) -> dict[str, float]:
+    """The array's own top-plate wiring in a stage, each terminal named by the model net it meets there."""
+    if stage.array is None:
+        raise ExtractionError(f"{stage.title} names no array")
+    terminals = dict(stage.array_nets)
+    own = {}
+    for terminal, farads in array_own(stage.array, folder).items():
+        if terminal not in terminals:
+            raise ExtractionError(f"{stage.array}: top-plate wiring to {terminal}, which the {stage.title} "
+                                  "does not name")
+        net = terminals[terminal]
+        own[net] = own.get(net, 0.0) + farads
     return own

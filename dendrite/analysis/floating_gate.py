@@ -68,6 +68,10 @@ class Stage:
     # the laid-out stage, and the model's name for each of its nets
     block: str | None = None
     nets: tuple[tuple[str, str], ...] = ()
+    # the block's array, and the model net on each of its terminals; the unit terminals take the
+    # couplings in order
+    array: str | None = None
+    array_nets: tuple[tuple[str, str], ...] = ()
 
     @property
     def reset(self) -> Mos | None:
@@ -77,6 +81,17 @@ class Stage:
     def input_units(self) -> int:
         return sum(coupling.units for coupling in self.couplings if coupling.net == self.input)
 
+    def unit_nets(self) -> dict[str, int]:
+        """Units of the laid-out stage on each model net, from its array's terminals."""
+        terminals = [net for terminal, net in self.array_nets if terminal != "VSS"]
+        if len(terminals) != len(self.couplings):
+            raise AnalysisError(f"{self.title}: {len(terminals)} unit terminals on {self.array} for "
+                                f"{len(self.couplings)} couplings")
+        found = {}
+        for net, coupling in zip(terminals, self.couplings):
+            found[net] = found.get(net, 0) + coupling.units
+        return found
+
 
 # The 1/4 stage has its reference unit on VDD, so its extracted gate sees no reference net.
 STAGES = (
@@ -84,24 +99,34 @@ STAGES = (
           (Coupling("vin_up", 2, 1.0), Coupling("reference", 1, 1.0)),
           (Step(2, (("reference", 1.0),)),),
           "quarter_inverter",
-          (("VIN_UP", "vin_up"), ("VDD", "vdd"), ("VSS", "vss"), ("OUT", "output"), ("RESETB", "reset"))),
+          (("VIN_UP", "vin_up"), ("VDD", "vdd"), ("VSS", "vss"), ("OUT", "output"), ("RESETB", "reset")),
+          "cmim_array_2_1", (("A", "vin_up"), ("B", "vdd"), ("VSS", "vss"))),
     Stage("three_quarter", "inverter 3/4", "inverter_comparator", "VDD", "vin_up",
           (Coupling("vin_up", 2, 1.0), Coupling("reference", 1, 1.0)),
           (Step(6, (("reference", 0.0),)),),
           "three_quarter_inverter",
           (("VIN_UP", "vin_up"), ("REFERENCE", "reference"), ("SAMPLE", "sample"), ("VDD", "vdd"), ("VSS", "vss"),
-           ("OUT", "output"), ("RESETB", "reset"))),
+           ("OUT", "output"), ("RESETB", "reset")),
+          "cmim_array_2_1", (("A", "vin_up"), ("B", "reference"), ("VSS", "vss"))),
     Stage("half", "half inverter", "inverter_half", None, "vin_up", (), (Step(4),)),
     Stage("neuron1", "Neuron.1", "inverter_neuron1", "VSS", "vin_down",
           (Coupling("vin_down", 2, 0.0), Coupling("v12b", 1, 0.0)),
-          (Step(2, (("v12b", 1.0),)), Step(6, (("v12b", 0.0),)))),
+          (Step(2, (("v12b", 1.0),)), Step(6, (("v12b", 0.0),))),
+          "neuron1",
+          (("VIN_DOWN", "vin_down"), ("V12B", "v12b"), ("VDD", "vdd"), ("VSS", "vss"), ("OUT", "output"),
+           ("RESET", "reset")),
+          "cmim_array_2_1", (("A", "vin_down"), ("B", "v12b"), ("VSS", "vss"))),
     Stage("neuron0", "Neuron.0", "inverter_neuron0", "VSS", "vin_down",
           (Coupling("vin_down", 4, 0.0), Coupling("v14b", 1, 0.0), Coupling("v12b", 1, 0.0),
            Coupling("v34b", 1, 0.0)),
           (Step(1, (("v14b", 1.0), ("v12b", 1.0), ("v34b", 1.0))),
            Step(3, (("v14b", 0.0), ("v12b", 1.0), ("v34b", 1.0))),
            Step(5, (("v14b", 0.0), ("v12b", 0.0), ("v34b", 1.0))),
-           Step(7, (("v14b", 0.0), ("v12b", 0.0), ("v34b", 0.0))))),
+           Step(7, (("v14b", 0.0), ("v12b", 0.0), ("v34b", 0.0)))),
+          "neuron0",
+          (("VIN_DOWN", "vin_down"), ("V14B", "v14b"), ("V12B", "v12b"), ("V34B", "v34b"), ("VDD", "vdd"),
+           ("VSS", "vss"), ("OUT", "output"), ("RESET", "reset")),
+          "cmim_array_4_1_1_1", (("A", "vin_down"), ("B", "v14b"), ("C", "v12b"), ("D", "v34b"), ("VSS", "vss"))),
 )
 
 # The 3/4 stage as it would be with its reference unit tied to ground in both phases. The unit

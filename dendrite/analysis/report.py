@@ -12,7 +12,7 @@ import dataclasses
 
 from ..description import Inverter, Mos, load_all
 from . import spice
-from .extracted import array_own, stage_wiring
+from .extracted import stage_own, stage_wiring
 from .floating_gate import (ESTIMATE, GROUNDED_REFERENCE, RELEASE_EDGE_S, RESET_NMOS, RESET_PMOS, SHARED_STEPS,
                             STAGES, TRANSITIONS, UNIT_SIDE_UM, WIRING_F, Stage, evaluated_gate, gate_model, target_vm,
                             unit_capacitance_by_hand)
@@ -28,7 +28,7 @@ EXTRACTED = Path("build/extracted")
 # what the sizing can't take out of a laid-out stage, each part referred to the input
 SMALL_LSB = 0.03
 # nets that move once the charge is held, in the order of the report
-MOVING = ("vin_up", "reference", "sample", "output", "reset")
+MOVING = ("vin_up", "vin_down", "reference", "v14b", "v12b", "v34b", "sample", "output", "reset")
 CROSSED_TEMPS = (-40, 125)
 CAP_CORNERS = ("bcs", "wcs")
 # the skewed corners, each at both temperatures, for the channel-length study
@@ -53,10 +53,19 @@ class ExtractedGate:
     route: dict[str, float]
     gate: float
     switch: float
-    # threshold with the wiring to a moving net, less the threshold without it (V)
-    moving: dict[str, float]
-    # threshold with the units at a cap corner, less the threshold at cap_typ, the rest at tt (V)
-    remainder: dict[str, float]
+    # by step: threshold with the wiring to a moving net, less the threshold without it (V)
+    moving_steps: dict[str, dict[int, float]]
+    # by step: threshold with the units at a cap corner, less the threshold at cap_typ, the rest at tt (V)
+    remainder_steps: dict[str, dict[int, float]]
+
+    @property
+    def moving(self) -> dict[str, float]:
+        """Each moving net's figure at the step where it is largest."""
+        return {net: largest(figures)[1] for net, figures in self.moving_steps.items()}
+
+    @property
+    def remainder(self) -> dict[str, float]:
+        return {cap: largest(figures)[1] for cap, figures in self.remainder_steps.items()}
 
 
 @dataclass
@@ -98,30 +107,34 @@ def block_net(stage: Stage, model: str) -> str:
     return {name: block for block, name in stage.nets}[model]
 
 
-def extracted_gate(stage: Stage, cell: Inverter, vm: float, wiring, folder: Path) -> ExtractedGate:
-    """The parts of one extracted gate, and the threshold moved by each part the sizing can't take out."""
-    step = stage.steps[0]
-    full = gate_model(stage, cell, vm, TT, wiring)
-    threshold = full.threshold(step)
+def extracted_gate(stage: Stage, cell: Inverter, vm: float, wiring, folder: Path, model=gate_model) -> ExtractedGate:
+    """The parts of one extracted gate, and the thresholds moved by each part the sizing can't take out.
 
-    # the array's own top plate, by the net its terminal meets in this stage
-    terminals = {"A": "vin_up", "B": "reference" if "reference" in dict(stage.nets).values() else "vdd", "VSS": "vss"}
-    own = {}
-    for terminal, farads in array_own(folder=folder).items():
-        if terminal not in terminals:
-            raise AnalysisError(f"cmim_array_2_1: top-plate wiring to {terminal}, which the stage does not name")
-        own[terminals[terminal]] = own.get(terminals[terminal], 0.0) + farads
+    model builds the gate model from gate_model's arguments.
+    """
+    own = stage_own(stage, folder)
+    missing = sorted(set(own) - set(dict(wiring)))
+    if missing:
+        raise AnalysisError(f"{stage.block}: the array's top plate meets {', '.join(missing)}, "
+                            "which the block's gate does not")
     route = {net: farads - own.get(net, 0.0) for net, farads in wiring}
+
+    def thresholds(given, unit_cap=None):
+        built = model(stage, cell, vm, TT, tuple(given), unit_cap=unit_cap)
+        return built, {step.k: built.threshold(step) for step in stage.steps}
+
+    full, base = thresholds(wiring)
     parts = full.parasitics()
 
     moving = {}
     for net in MOVING:
-        if net not in dict(wiring):
-            continue
-        without = tuple(item for item in wiring if item[0] != net)
-        moving[net] = threshold - gate_model(stage, cell, vm, TT, without).threshold(step)
-    remainder = {cap: gate_model(stage, cell, vm, TT, wiring, unit_cap=cap).threshold(step) - threshold
-                 for cap in CAP_CORNERS}
+        if net in dict(wiring):
+            _, without = thresholds(item for item in wiring if item[0] != net)
+            moving[net] = {k: base[k] - without[k] for k in base}
+    remainder = {}
+    for cap in CAP_CORNERS:
+        _, shifted = thresholds(wiring, cap)
+        remainder[cap] = {k: shifted[k] - base[k] for k in base}
     return ExtractedGate(stage, tuple(wiring), own, route, parts["gate"], parts["reset"], moving, remainder)
 
 
@@ -190,12 +203,13 @@ def analyse(folder: Path = Path("cells/primitives"), corners=SPECIFIED_CORNERS,
     grounded_wiring = tuple(item for item in wiring["three_quarter"] if item[0] != "sample")
     grounded_model = gate_model(GROUNDED_REFERENCE, comparator.cell, comparator.estimate, TT, grounded_wiring)
     grounded = grounded_model.threshold(GROUNDED_REFERENCE.steps[0])
-    gates = [extracted_gate(result.stage, comparator.cell, comparator.estimate, wiring[result.stage.name], extracted)
-             for result in comparator.stages]
+    gates = [extracted_gate(result.stage, sizing.cell, sizing.estimate, wiring[result.stage.name], extracted)
+             for sizing in cells for result in sizing.stages if result.stage.block]
 
     # DC-sweep VM at each corner in place of the tt square law
     spread = [corner_thresholds(CORNERS[name], cells, wiring) for name in corners]
-    crossed = [corner_thresholds(corner, [comparator], wiring) for corner in crossed_corners(corners)]
+    laid_out = [sizing for sizing in cells if any(result.stage.block for result in sizing.stages)]
+    crossed = [corner_thresholds(corner, laid_out, wiring) for corner in crossed_corners(corners)]
     return SizingReport(cells, descriptions, swept, transient, grounded, spread, gates, crossed,
                         skew_study(comparator.cell), swept_input_at(comparator.cell, TT.vdd / 2))
 
@@ -260,6 +274,28 @@ def commit_line() -> str:
     return f".. Generated by `{REPORT_COMMAND}` at commit {where}, {names[0]}; do not edit."
 
 
+def series(names: list[str]) -> str:
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def wiring_sources(by_stage) -> str:
+    """Where the wiring of each floating gate comes from."""
+    floating = [result.stage for result in by_stage.values() if result.stage.park]
+    laid_out = [stage.title for stage in floating if stage.block]
+    estimated = [stage.title for stage in floating if not stage.block]
+    text = []
+    if laid_out:
+        text.append(f"The wiring on the floating gates of the {series(laid_out)} is read from their extracted "
+                    "blocks, capacitor by capacitor and net by net.")
+    if len(estimated) == 1:
+        text.append(f"The {estimated[0]} is not laid out as a block yet, and its gate keeps an estimate of "
+                    f"{WIRING_F * 1e15:.1f} fF to ground.")
+    elif estimated:
+        text.append(f"The {series(estimated)} are not laid out as blocks yet, and their gates keep an estimate "
+                    f"of {WIRING_F * 1e15:.1f} fF each to ground.")
+    return " ".join(text)
+
+
 def format_report(report: SizingReport, first_line: str) -> str:
     vdd = TT.vdd
     by_stage = {result.stage.name: result for sizing in report.cells for result in sizing.stages}
@@ -275,10 +311,8 @@ def format_report(report: SizingReport, first_line: str) -> str:
            "both taken from an ngspice ramp of the node with the inverter's output free, plus the wiring. It is "
            "held from the moment the reset switch opens, which moves the gate by the release step.", "",
            f"The unit is a {UNIT_SIDE_UM:g} um square of cap_cmim, {unit * 1e15:.2f} fF at cap_typ in ngspice "
-           f"({unit_capacitance_by_hand() * 1e15:.2f} fF from the kit's area and perimeter terms). The wiring of "
-           "the inverters 1/4 and 3/4 is read from their extracted blocks, capacitor by capacitor and net by net. "
-           f"The half inverter and the Neurons are not laid out as blocks yet and keep an estimate of "
-           f"{WIRING_F * 1e15:.1f} fF a gate to ground. The reset "
+           f"({unit_capacitance_by_hand() * 1e15:.2f} fF from the kit's area and perimeter terms). "
+           f"{wiring_sources(by_stage)} The reset "
            f"switches are minimum devices ({RESET_PMOS.w:g}/{RESET_PMOS.l:g} um pmos to VDD for the inverter stages, "
            f"{RESET_NMOS.w:g}/{RESET_NMOS.l:g} um nmos to ground for the Neurons), and their gates move in "
            f"{RELEASE_EDGE_S * 1e12:.0f} ps. The switching points come from the square law of `python -m "
@@ -368,8 +402,8 @@ def format_report(report: SizingReport, first_line: str) -> str:
     out += ["Corners", "=======", "",
             "The same charge model at each corner of the specification, with the charge sweep and release step "
             "rerun there and the DC-sweep VM of each inverter in place of the square law. The errors are against "
-            "k·VDD/8 at the corner's own supply, in LSB of 150 mV. The inverters 1/4 and 3/4 keep their extracted "
-            "wiring, the others the estimate, and nothing here is mismatched.", ""]
+            "k·VDD/8 at the corner's own supply, in LSB of 150 mV. Every gate keeps the wiring given above, and "
+            "nothing here is mismatched.", ""]
     header = ["Stage", "Step"] + [spread.corner.name for spread in report.corners]
     rows, corner_errors = [], {}
     for sizing in report.cells:
@@ -397,53 +431,77 @@ def format_report(report: SizingReport, first_line: str) -> str:
     return "\n".join(out)
 
 
-NET_TITLES = {"vin_up": "VIN_UP", "reference": "REFERENCE", "sample": "SAMPLE", "vdd": "VDD", "vss": "VSS",
-              "output": "OUT", "reset": "RESETB"}
+def called(title: str) -> str:
+    """A stage's title as it reads in a sentence."""
+    return title if title.startswith("Neuron") else f"the {title}"
 
 
 def fixed_part(gate: ExtractedGate) -> float:
-    """The parasitic that does not scale with the units: all but the input's and the reference's wiring."""
-    return (sum(farads for net, farads in gate.wiring if net not in ("vin_up", "reference")) + gate.gate
-            + gate.switch)
+    """The parasitic that does not scale with the units: all but the wiring to the nets of the stage's units."""
+    units = {coupling.net for coupling in gate.stage.couplings}
+    return sum(farads for net, farads in gate.wiring if net not in units) + gate.gate + gate.switch
+
+
+def sized_in(stage: Stage, net: str) -> bool:
+    """Wiring that adds to a weight the sizing takes out at tt.
+
+    That is the input's wiring, and in a stage of one step the wiring to any of its units' nets. In a
+    stage of several steps, a regenerated input's wiring moves only the steps where that input is high.
+    """
+    units = {coupling.net for coupling in stage.couplings}
+    return net == stage.input or (len(stage.steps) == 1 and net in units)
+
+
+def verdict(volts: float) -> str:
+    return "over" if abs(lsb(volts)) >= SMALL_LSB else "under"
+
+
+def step_spread(figures: dict[int, float]) -> float:
+    return max(figures.values()) - min(figures.values())
 
 
 def extracted_section(report: SizingReport, by_stage) -> list[str]:
     gates = report.gates
     if not gates:
         return []
-    out = ["Extracted gates of the inverter stages", "======================================", "",
-           "Each gate's wiring is split into the array's own top plate, read from the extracted "
-           "``cmim_array_2_1`` alone with each terminal named by the net it meets in the stage, and the gate "
-           "route, which is the rest of the block's wiring on the gate. The inverter's gate and the reset "
-           "switch's junction are the charge-sweep parts of the table above.", ""]
-    nets = [net for net in NET_TITLES if any(net in dict(gate.wiring) for gate in gates)]
+    out = ["Extracted gates", "===============", "",
+           "Each gate's wiring is split into the array's own top plate and the gate route. The array's part is "
+           "read from the extracted array alone (the cell named in the table of parts), with each terminal named "
+           "by the net it meets in the stage, and the route is the rest of the block's wiring on the gate. The "
+           "inverter's gate and the reset switch's junction are the charge-sweep parts of the table above.", ""]
     rows = []
-    for net in nets:
-        row = [NET_TITLES[net]]
-        for gate in gates:
-            row += [f"{gate.own.get(net, 0.0) * 1e15:.2f}", f"{gate.route.get(net, 0.0) * 1e15:.2f}"]
-        rows.append(row)
-    header = ["Net"] + [f"{gate.stage.title}, {part}" for gate in gates for part in ("array", "route")]
-    out += rst_table("Wiring of each gate at tt, by net (fF)", header, rows)
+    for gate in gates:
+        for net, farads in gate.wiring:
+            rows.append([gate.stage.title, block_net(gate.stage, net), f"{gate.own.get(net, 0.0) * 1e15:.2f}",
+                         f"{gate.route[net] * 1e15:.2f}", f"{farads * 1e15:.2f}"])
+    out += rst_table("Wiring of each gate at tt, by net (fF)", ["Stage", "Net", "Array", "Route", "Total"], rows)
 
     rows, targets = [], {}
     for gate in gates:
         result = by_stage[gate.stage.name]
-        targets[gate.stage.name] = target_vm(result.model, gate.stage.steps[0])
+        steps = [target_vm(result.model, step) for step in gate.stage.steps]
+        targets[gate.stage.name] = sum(steps) / len(steps)
         total = sum(farads for _, farads in gate.wiring) + gate.gate + gate.switch
-        rows.append([gate.stage.title, f"{sum(gate.own.values()) * 1e15:.2f}",
+        rows.append([gate.stage.title, f"``{gate.stage.array}``", f"{sum(gate.own.values()) * 1e15:.2f}",
                      f"{sum(gate.route.values()) * 1e15:.2f}", f"{gate.gate * 1e15:.2f}",
                      f"{gate.switch * 1e15:.2f}", f"{total * 1e15:.2f}", f"{fixed_part(gate) * 1e15:.2f}",
                      f"{targets[gate.stage.name] * 1e3:.2f}"])
     out += rst_table("Parts of each gate at tt (fF), and the switching point each stage needs alone (mV)",
-                     ["Stage", "Array's top plate", "Gate route", "Inverter gate", "Switch junction", "Total",
+                     ["Stage", "Array", "Array's top plate", "Gate route", "Inverter gate", "Switch junction", "Total",
                       "Not scaling with the units", "Target VM"], rows)
-    if len(gates) == 2:
-        first, second = gates
+    out += ["The part not scaling with the units leaves out the wiring to the nets of the stage's own units. "
+            "A stage of several steps needs the mean of its steps' switching points, as in the sizing.", ""]
+    by_cell = {}
+    for gate in gates:
+        by_cell.setdefault(gate.stage.cell, []).append(gate)
+    for cell, shared in by_cell.items():
+        if len(shared) != 2:
+            continue
+        first, second = shared
         apart = fixed_part(second) - fixed_part(first)
         target_apart = targets[second.stage.name] - targets[first.stage.name]
-        out += [f"The two stages share ``{first.stage.cell}``, sized for the mean of their targets. Their "
-                f"parasitic that does not scale with the units differs by {apart * 1e15:+.2f} fF "
+        out += [f"The {first.stage.title} and {second.stage.title} share ``{cell}``, sized for the mean of their "
+                f"targets. Their parasitic that does not scale with the units differs by {apart * 1e15:+.2f} fF "
                 f"({second.stage.title} less {first.stage.title}), and the switching points they need alone differ "
                 f"by {target_apart * 1e3:+.2f} mV, so each stage sits {abs(target_apart) / 2 * 1e3:.2f} mV of "
                 "switching point from its own target.", ""]
@@ -453,30 +511,58 @@ def extracted_section(report: SizingReport, by_stage) -> list[str]:
             "parasitic that does not scale with the units moves the threshold when the MIM corner moves the units. "
             f"Each is held under {SMALL_LSB:g} LSB at the input. The first is the threshold with the coupling less "
             "the threshold without it, at tt. The second is the threshold with the units at cap_bcs and "
-            "cap_wcs less the threshold at cap_typ, with the devices and the supply at tt. The wiring to VIN_UP "
-            "and to REFERENCE adds to the weights of the input and the reference, which the sizing takes out at "
-            "tt, so it is shown but not held to the limit. Its spread over the MIM corner is part of the second "
-            "figure.", ""]
+            "cap_wcs less the threshold at cap_typ, with the devices and the supply at tt. Both are found at every "
+            "step of a stage, and the table gives the step where each is largest.", "",
+            "The wiring to the input (VIN_UP or VIN_DOWN) adds to the input's weight, and in a stage of one step "
+            "the wiring to its other units' nets adds to theirs (REFERENCE in the inverter 3/4). The sizing takes "
+            "these out at tt, so they are shown but not held to the limit, and their spread over the MIM corner is "
+            "part of the second figure. A Neuron has several steps, and the wiring to one of its regenerated inputs "
+            "(V14B, V12B or V34B) changes that input's weight alone, which moves some of its thresholds and not "
+            "others. It is held to the limit like the couplings to OUT, RESETB and RESET.", ""]
     rows, over = [], []
     for gate in gates:
-        for net, moved in gate.moving.items():
-            weight = net in ("vin_up", "reference")
-            verdict = "sized in" if weight else ("over" if abs(lsb(moved)) >= SMALL_LSB else "under")
-            rows.append([gate.stage.title, f"coupling to {NET_TITLES[net]}",
-                         f"{dict(gate.wiring)[net] * 1e15:.3f}", f"{moved * 1e3:+.2f}", f"{lsb(moved):+.4f}", verdict])
-            if verdict == "over":
-                over.append(f"the coupling to {NET_TITLES[net]} of the {gate.stage.title}")
-        for cap, moved in gate.remainder.items():
-            verdict = "over" if abs(lsb(moved)) >= SMALL_LSB else "under"
-            rows.append([gate.stage.title, f"units at cap_{cap}", "", f"{moved * 1e3:+.2f}", f"{lsb(moved):+.4f}",
-                         verdict])
-            if verdict == "over":
-                over.append(f"the {gate.stage.title} with its units at cap_{cap}")
+        for net, figures in gate.moving_steps.items():
+            k, moved = largest(figures)
+            limit = "sized in" if sized_in(gate.stage, net) else verdict(moved)
+            rows.append([gate.stage.title, f"coupling to {block_net(gate.stage, net)}",
+                         f"{dict(gate.wiring)[net] * 1e15:.3f}", f"t{k}", f"{moved * 1e3:+.2f}",
+                         f"{lsb(moved):+.4f}", limit])
+            if limit == "over":
+                over.append(f"the coupling to {block_net(gate.stage, net)} of {called(gate.stage.title)}")
+        for cap, figures in gate.remainder_steps.items():
+            k, moved = largest(figures)
+            rows.append([gate.stage.title, f"units at cap_{cap}", "", f"t{k}", f"{moved * 1e3:+.2f}",
+                         f"{lsb(moved):+.4f}", verdict(moved)])
+            if verdict(moved) == "over":
+                over.append(f"{called(gate.stage.title)} with its units at cap_{cap}")
     out += rst_table(f"Threshold moved at the input, against {SMALL_LSB:g} LSB",
-                     ["Stage", "Part", "Coupling (fF)", "Threshold (mV)", "Threshold (LSB)", "Limit"], rows)
+                     ["Stage", "Part", "Coupling (fF)", "Step", "Threshold (mV)", "Threshold (LSB)", "Limit"], rows)
+
+    spreads = [(gate, step_spread(gate.moving_steps[gate.stage.input])) for gate in gates
+               if len(gate.stage.steps) > 1 and gate.stage.input in gate.moving_steps]
+    if spreads:
+        apart = series([f"{spread * 1e3:.2f} mV ({lsb(spread):.4f} LSB) over the steps of {called(gate.stage.title)}"
+                        for gate, spread in spreads])
+        left = []
+        for gate, _ in spreads:
+            spread = step_spread(by_stage[gate.stage.name].errors())
+            left.append(f"{spread * 1e3:.2f} mV ({lsb(spread):.4f} LSB) for {called(gate.stage.title)}")
+        out += ["In a Neuron the wiring to VIN_DOWN also narrows the spacing of the steps, so its figure differs "
+                f"from step to step, by {apart}. The wiring to the regenerated inputs widens the spacing again. "
+                "One switching point can't take out what is left, which is the spread of the errors at tt over "
+                f"the steps: {series(left)}.", ""]
+
     if over:
-        out += [f"Over the limit: {', '.join(over)}. The fixed part is mostly the array's own top plate to VSS and "
-                "the gate route, so a shorter route is the next step for the remainder.", ""]
+        out += [f"Over the limit: {', '.join(over)}.", ""]
+        remainders = [gate for gate in gates if any(verdict(moved) == "over" for moved in gate.remainder.values())]
+        for gate in remainders:
+            units = {coupling.net for coupling in gate.stage.couplings}
+            own = sum(farads for net, farads in gate.own.items() if net not in units)
+            route = sum(farads for net, farads in gate.route.items() if net not in units)
+            out += [f"On {called(gate.stage.title)} the part not scaling with the units is "
+                    f"{fixed_part(gate) * 1e15:.2f} fF, of which {own * 1e15:.2f} fF is the array's own top plate, "
+                    f"{route * 1e15:.2f} fF the gate route and {(gate.gate + gate.switch) * 1e15:.2f} fF the "
+                    "devices.", ""]
     else:
         out += ["Every part is under the limit.", ""]
     return out
@@ -487,6 +573,9 @@ def crossed_section(report: SizingReport) -> list[str]:
         return []
     stages = [(result.stage, step) for sizing in report.cells for result in sizing.stages
               if result.stage.block for step in result.stage.steps]
+    titles = {stage.name: stage.title for stage, _ in stages}
+    error = lambda spread, stage, step: lsb(spread.thresholds[stage.name, step.k]
+                                            - step.k * spread.corner.vdd / TRANSITIONS)
     out = ["Both temperatures of each corner", "================================", "",
            "The process, supply and MIM corner of each skewed and outer corner again, at −40 °C and at 125 °C, for "
            "the laid-out stages. Each threshold error is against k·VDD/8 at the corner's own supply (LSB).", ""]
@@ -494,18 +583,27 @@ def crossed_section(report: SizingReport) -> list[str]:
     for stage, step in stages:
         row = [stage.title, f"t{step.k}"]
         for spread in report.crossed:
-            error = lsb(spread.thresholds[stage.name, step.k] - step.k * spread.corner.vdd / TRANSITIONS)
-            errors[f"{stage.title}, t{step.k}, {spread.corner.name}"] = error
-            row.append(f"{error:+.3f}")
+            errors[stage.name, step.k, spread.corner.name] = error(spread, stage, step)
+            row.append(f"{errors[stage.name, step.k, spread.corner.name]:+.3f}")
         rows.append(row)
     out += rst_table("Threshold errors at both temperatures of each corner (LSB)",
                      ["Stage", "Step"] + [spread.corner.name for spread in report.crossed], rows)
-    name, worst = largest(errors)
-    at_corners = {f"{stage.title}, t{step.k}, {spread.corner.name}":
-                  lsb(spread.thresholds[stage.name, step.k] - step.k * spread.corner.vdd / TRANSITIONS)
-                  for stage, step in stages for spread in report.corners}
-    _, worst_all = largest({**errors, **at_corners})
-    out += [f"The largest is {worst:+.3f} LSB, at {name}.", ""]
+    (name, k, corner), worst = largest(errors)
+    out += [f"The largest is {worst:+.3f} LSB, at {titles[name]}, t{k}, {corner}.", ""]
+
+    shared = [(k, first, second) for k, first, second in SHARED_STEPS if first in titles and second in titles]
+    if shared:
+        rows, distances = [], {}
+        for k, first, second in shared:
+            row = [f"t{k}", f"{titles[second]} − {titles[first]}"]
+            for spread in report.crossed:
+                distances[k, spread.corner.name] = spread.thresholds[second, k] - spread.thresholds[first, k]
+                row.append(f"{distances[k, spread.corner.name] * 1e3:+.2f}")
+            rows.append(row)
+        out += rst_table("Distance between the two circuits of a shared step at both temperatures (mV)",
+                         ["Step", "Circuits"] + [spread.corner.name for spread in report.crossed], rows)
+        (k, corner), widest = largest(distances)
+        out += [f"The widest distance is {widest * 1e3:+.2f} mV, at t{k}, {corner}.", ""]
 
     out += ["Skewed corners and channel length", "---------------------------------", "",
             "At sf and fs the nmos and pmos move apart, and the switching point moves with the difference of their "
@@ -526,24 +624,50 @@ def crossed_section(report: SizingReport) -> list[str]:
     spread = lambda row: max(abs(row.shift[name]) for name in corners)
     area = lambda row: row.nmos.w * row.nmos.l + row.pmos.w * row.pmos.l
     quarter = next(result for sizing in report.cells for result in sizing.stages if result.stage.name == "quarter")
+    comparator = {result.stage.name for sizing in report.cells if sizing.cell.name == GROUNDED_REFERENCE.cell
+                  for result in sizing.stages}
+    _, comparator_worst = largest({key: value for key, value in errors.items() if key[0] in comparator})
+    remainders = [abs(lsb(moved)) for gate in report.gates if gate.stage.name in comparator
+                  for moved in gate.remainder.values()]
+    corner_part = (f", which the MIM corners already turn into up to {max(remainders):.4f} LSB at the input"
+                   if remainders else "")
     narrowed = spread(drawn) - spread(longer)
     at_input = lsb(narrowed * quarter.model.input_gain(quarter.stage.steps[0]))
     choice = (f"The longer channel narrows the worst shift by {narrowed * 1e3:.1f} mV, about {at_input:.3f} LSB at "
               f"the input, but it multiplies the gate area on the floating gate by {area(longer) / area(drawn):.1f}. "
-              "That gate charge adds to the part that does not scale with the units, which the MIM corners already "
-              f"turn into more than {SMALL_LSB:g} LSB, and the drawn cell keeps both temperatures of every corner "
-              "within ±0.75 LSB in the table above, so the drawn length is kept."
+              f"That gate charge adds to the part that does not scale with the units{corner_part}, and the drawn "
+              f"cell keeps both temperatures of every corner within {abs(comparator_worst):.3f} LSB in the table "
+              "above, so the drawn length is kept."
               if spread(longer) < spread(drawn) else
               "The longer channel does not narrow the worst shift, so the drawn length is kept.")
     out += [f"The worst shift is {spread(drawn) * 1e3:.1f} mV for the drawn cell and {spread(longer) * 1e3:.1f} mV at "
             f"L = {LONGER_L_UM:g} um. {choice}", ""]
 
-    out += ["What is left for the Neurons", "----------------------------", "",
-            "Each of t2 and t6 is decided by an inverter stage and Neuron.1, and the encoder puts the step at the "
-            "later of the two, so the step's error is at most the larger of their errors and not their sum. The "
-            f"inverter stages reach {abs(worst_all):.3f} LSB at most over the corners and both temperatures of "
-            f"each, which leaves {1 - abs(worst_all):.3f} LSB of the specification's 1 LSB on t2 and t6 for "
-            "mismatch and drift, and Neuron.1 its own full 1 LSB.", ""]
+    out += ["What is left for the Neurons", "----------------------------", ""]
+    everywhere = dict(errors)
+    for stage, step in stages:
+        for spread in report.corners:
+            everywhere[stage.name, step.k, spread.corner.name] = error(spread, stage, step)
+    worst_of = {name: abs(largest({key: value for key, value in everywhere.items() if key[0] == name})[1])
+                for name in titles}
+    deciders = [name for name in titles if any(name in (first, second) for _, first, second in shared)]
+    if shared:
+        steps = series([f"t{k}" for k in dict.fromkeys(k for k, _, _ in shared)])
+        reached = series([f"{worst_of[name]:.3f} LSB for {called(titles[name])}" for name in deciders])
+        margin = 1 - max(worst_of[name] for name in deciders)
+        out += [f"Each of {steps} is decided by two circuits, and the encoder puts the step at the later of the two, "
+                "so the step's error is at most the larger of their errors and not their sum. Over the corners and "
+                f"both temperatures of each, the largest error is {reached}, which leaves {margin:.3f} LSB of the "
+                f"specification's 1 LSB on {steps} for mismatch and drift.", ""]
+    for name in titles:
+        if name in deciders:
+            continue
+        alone = series([f"t{step.k}" for stage, step in stages if stage.name == name])
+        subject = called(titles[name])
+        out += [f"{subject[0].upper()}{subject[1:]} alone decides {alone} and reaches {worst_of[name]:.3f} LSB over the same corners, which leaves "
+                f"{1 - worst_of[name]:.3f} LSB on them.", ""]
+    out += ["Neither mismatch nor the drift of a floating gate is modelled here, and these margins are what is left "
+            "for them.", ""]
     return out
 
 
