@@ -176,3 +176,37 @@ def test_neuron1_cap_corner_remainder_by_hand(neuron1_gate):
                                          TT, model.wiring, cap).unit
             by_hand = (model.vm * (3 * unit + ca + cb) - (unit + cb) * v12b + fixed) / (2 * unit + ca) - typical
             assert moved[k] == pytest.approx(by_hand, rel=0.15), (cap, k)
+
+
+# the Neurons' extracted blocks, at every step
+
+@pytest.fixture(scope="module")
+def neuron_gates():
+    from dendrite.analysis.report import extracted_gate
+
+    gates = []
+    for name in ("neuron1", "neuron0"):
+        stage = analysis.stage(name)
+        cell = load(ROOT / "cells" / "primitives" / f"{stage.cell}.py")
+        gates.append(extracted_gate(stage, cell, analysis.swept_vm(cell), stage_wiring(stage, EXTRACTED), EXTRACTED))
+    return gates
+
+
+def test_neuron_couplings_to_moving_nets_are_small(neuron_gates):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V
+
+    for gate in neuron_gates:
+        for net, figures in gate.moving_steps.items():
+            if net == "vin_down":
+                continue
+            for k, moved in figures.items():
+                assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, net, k)
+
+
+def test_neuron_cap_corner_remainder_is_small(neuron_gates):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V
+
+    for gate in neuron_gates:
+        for cap, figures in gate.remainder_steps.items():
+            for k, moved in figures.items():
+                assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, cap, k, moved)

@@ -61,7 +61,7 @@ The figures are those of `signoff run signoff/adc3.toml` at commit deaebda. At t
 
 ## Sizing
 
-The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and the gate's wiring. The wiring of the inverters 1/4 and 3/4 is read net by net from their extracted blocks in `build/extracted/` (so `make extracted` comes first), and the half inverter and the Neurons, not laid out as blocks yet, keep an estimate of 0.5 fF to ground. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, what the sizing can't take out of the extracted gates, and the thresholds at the corners and at both temperatures of each.
+The sizes come from the hand analysis in `dendrite/analysis/`. It fits Vt and K' of each device at its own W and L around the switching point of its inverter, and solves the square-law switching point for the pmos width. The floating-gate inverters of adc3 are sized for their thresholds. Each gate holds its charge from the moment its reset switch opens, and the model adds the inverter's gate charge, the off reset switch's drain charge and the release step, all from ngspice, to the coupling units and the gate's wiring. The wiring of every floating gate (the inverters 1/4 and 3/4, Neuron.1 and Neuron.0) is read net by net from its extracted block in `build/extracted/`, so `make extracted` comes first. Each stage also names its array and the net on each of the array's terminals, and the report splits the gate's wiring into the array's own top plate and the route. The switching point that puts each threshold on k·VDD/8 at tt is the inverter's `vm`, and the pmos is the 10 nm step of width whose estimate lands nearest it. The generated report Sizing of the adc3 inverters (`doc/adc3_sizing.rst`) gives the sizes, the thresholds at tt with a transient check of each, the parasitic of each gate in its parts, what the sizing can't take out of the extracted gates, and the thresholds at the corners and at both temperatures of each.
 
 | Command | What it does |
 |---|---|
