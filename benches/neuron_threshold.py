@@ -2,7 +2,7 @@
 
 import sys
 
-from stage_threshold import LSB_MV, load, threshold_mv
+from stage_threshold import LSB_MV, OutOfRange, load, threshold_mv
 from threshold_deck import NEURON, Instance
 
 # A gate must sit back on its rail once its reset has closed, so a peak further inside than this
@@ -51,14 +51,20 @@ def main() -> int:
         return 1
     supply = values["supply_v"]
 
-    # a threshold that fails prints nothing, and the others still print
+    # A threshold outside 0 to VDD is a result of the run, not a broken run: it prints nothing, so its
+    # rows fail for want of a value, and the other seven still count. signoff drops every figure of a
+    # post script that exits non-zero, which would hide a planted fault that moves one step off the range.
+    # A search that did not close means the deck went wrong, and fails the run.
     thresholds = {}
+    status = 0
     for instance in NEURON.instances:
         try:
             thresholds[instance.name] = threshold_mv(values, instance.name)
+        except OutOfRange as error:
+            print(f"neuron_threshold: {instance.name}: {error}", file=sys.stderr)
         except ValueError as error:
             print(f"neuron_threshold: {instance.name}: {error}", file=sys.stderr)
-    status = 0 if len(thresholds) == len(NEURON.instances) else 1
+            status = 1
 
     for name, eighths in NEURONS:
         if name in thresholds:

@@ -66,12 +66,16 @@ def load(bench: Bench) -> dict[str, float] | None:
     return None
 
 
+class OutOfRange(ValueError):
+    """OUT does not fall through VDD/2 between 0 V and VDD in."""
+
+
 def threshold_mv(values: dict[str, float], name: str) -> float:
     """The input at which the instance's OUT falls through VDD/2, or a ValueError when the search did not close."""
     supply = values["supply_v"]
     low, high = values[f"{name}_out_at_zero_v"], values[f"{name}_out_at_vdd_v"]
     if not (low > supply / 2 and high < supply / 2):
-        raise ValueError(f"OUT is {low:g} V at 0 V in and {high:g} V at VDD in, so it never switches in the range")
+        raise OutOfRange(f"OUT is {low:g} V at 0 V in and {high:g} V at VDD in, so it never switches in the range")
 
     below, above = values[f"{name}_below_code"], values[f"{name}_above_code"]
     if not (0 <= below and above <= values["codes"]):

@@ -159,17 +159,20 @@ def test_excursions_in_both_senses(tmp_path, stand_ins):
 
 # stand-ins that never switch in 0 to VDD, or switch the wrong way
 
+# Such a threshold prints no figure, so its rows fail for want of a value, while the run and its other
+# figures stand.
+
 @pytest.mark.parametrize("neuron1", ["neuron1_never", "neuron1_rising"])
-def test_a_neuron1_that_never_switches_fails(tmp_path, neuron1):
+def test_a_neuron1_that_never_switches_prints_no_figure(tmp_path, neuron1):
     status, figures, errors = run_bench(tmp_path, [neuron1, *LATE[1:]])
-    assert status != 0
+    assert status == 0
     assert errors.count("never switches") == 2
     assert sorted(figures) == names(NEURONS[2:], BLOCKS, ["quarter", "three_quarter"], [])
 
 
-def test_a_neuron0_step_that_never_switches_fails(tmp_path):
+def test_a_neuron0_step_that_never_switches_prints_no_figure(tmp_path):
     status, figures, errors = run_bench(tmp_path, ["neuron1_late", "neuron0_t7_never", *LATE[2:]])
-    assert status != 0
+    assert status == 0
     assert "neuron0_t7: OUT is" in errors and errors.count("never switches") == 1
     assert sorted(figures) == names(NEURONS[:5], BLOCKS, ["quarter", "three_quarter"], ["t2", "t6"])
 
@@ -304,10 +307,11 @@ def test_post_on_the_edges_of_the_range(tmp_path):
     ({"neuron0_t3_out_at_vdd_v": "0.6"}, "neuron0_t3", "never switches"),
 ])
 def test_post_fails_on_a_search_that_did_not_close(tmp_path, changes, failed, message):
-    # OUT at exactly VDD/2 is the bracket's limit on either side
+    # OUT at exactly VDD/2 is the bracket's limit on either side, and a threshold off the range is a
+    # result that prints no figure, while a search that went wrong fails the run
     data(tmp_path, changes)
     status, figures, errors = post(tmp_path)
-    assert status != 0
+    assert (status == 0) == (message == "never switches")
     assert message in errors
     assert sorted(figures) == names([name for name in NEURONS if name != failed], BLOCKS,
                                     ["quarter", "three_quarter"], ["t2", "t6"])
@@ -320,14 +324,14 @@ def test_post_fails_on_a_search_that_did_not_close(tmp_path, changes, failed, me
 def test_post_drops_a_distance_whose_inverter_failed(tmp_path, changes, inverters, distances):
     data(tmp_path, changes)
     status, figures, errors = post(tmp_path)
-    assert status != 0
+    assert (status == 0) == ("never switches" in errors)
     assert sorted(figures) == names(NEURONS, BLOCKS, inverters, distances)
 
 
 def test_post_drops_a_distance_whose_neuron_failed(tmp_path):
     data(tmp_path, {"neuron1_t6_out_at_zero_v": "0.2"})
     status, figures, errors = post(tmp_path)
-    assert status != 0
+    assert status == 0 and "never switches" in errors
     assert sorted(figures) == names([name for name in NEURONS if name != "neuron1_t6"], BLOCKS,
                                     ["quarter", "three_quarter"], ["t2"])
 
