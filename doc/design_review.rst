@@ -35,7 +35,7 @@ Findings of the first review
      - The release steps of the pmos and nmos reset switches move the two owners of t2 apart, and the gap is centred on a ramp step, which then reads code 0 between 1 and 2.
      - high
      - The hand model includes the release step, and the encoder removes the wrong code for either sign of the gap.
-     - The analysis test against a floating-gate simulation, and the ramp bench with the encoder. The analysis part is in place. The floating-gate model includes the release step that ngspice measures for each stage, and ``tests/test_floating_gate.py`` holds it against a schematic refresh and evaluation of the inverter 1/4 within ±3 mV at the input. The sizing report (Sizing of the adc3 inverters, made by ``python -m dendrite.analysis report``) gives release steps of +0.733 mV for the pmos reset of the inverter stages and −0.966 mV for the nmos reset of Neuron.1, and puts the two circuits of t2 1.64 mV apart at tt. The encoder and the ramp bench are not built yet: ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:bench/ramp``.
+     - The analysis test against a floating-gate simulation, and the ramp bench with the encoder. The analysis part is in place. The floating-gate model includes the release step that ngspice measures for each stage, and ``tests/test_floating_gate.py`` holds it against a schematic refresh and evaluation of the inverter 1/4 within ±3 mV at the input. The sizing report (Sizing of the adc3 inverters, made by ``python -m dendrite.analysis report`` on the extracted stages) gives release steps of +0.866 mV for the pmos reset of the inverter 1/4 and −1.066 mV for the nmos reset of Neuron.1, and puts the two circuits of t2 0.40 mV apart at tt, with Neuron.1 first. The neuron_threshold bench, which decides where each output falls through VDD/2 rather than at VM, reads them 9.7 mV apart at tt on the extracted blocks. The encoder and the ramp bench are not built yet: ``unbuilt:adc3:cell/encoder`` and ``unbuilt:adc3:bench/ramp``.
    * - 5
      - A square-law fit at W = 1 um misplaces the switching point of a 0.15/0.45 um inverter by about 35 mV.
      - medium
@@ -65,7 +65,7 @@ Findings of the first review
      - Minimum Neuron inverters miss 3σ ≤ 0.5 LSB at t1, t3, t5 and t7.
      - low
      - Neuron inverters at about twice minimum area (nmos 0.30/0.13 um).
-     - The stretch rows mismatch_t1 to t7, over 40 samples in CI and 500 in ``make mc``. Not built yet: ``unbuilt:adc3:cell/neurons`` and ``unbuilt:adc3:run/monte_carlo_500``. The drawn Neuron inverters have nmos 0.30/0.13 um, with pmos 0.37/0.13 um (inverter_neuron1) and 0.40/0.13 um (inverter_neuron0), and inverter_comparator stays near minimum (nmos 0.15/0.13 um, pmos 0.50/0.13 um).
+     - The stretch rows mismatch_t1 to t7, over 40 samples in CI and 500 in ``make mc``. Not built yet: ``unbuilt:adc3:run/monte_carlo_500`` and the ramp bench that the rows read. The Neurons are laid out as neuron1 and neuron0, and their inverters keep nmos 0.30/0.13 um, with pmos 0.23/0.13 um (inverter_neuron1) and 0.29/0.13 um (inverter_neuron0) from the sizing on their extracted gates. inverter_comparator stays near minimum (nmos 0.15/0.13 um, pmos 0.82/0.13 um).
 
 Figures noted but not counted as faults
 ---------------------------------------
@@ -166,7 +166,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T1
      - The raw Neuron.1 output is read by two encoder gates at thresholds about 43 mV apart, which leaves a band of code 0 or 3 at t2.
      - Each Neuron output gets its own four-inverter chain.
-     - Not built. ``unbuilt:adc3:cell/encoder``
+     - Part built. Neuron.1 and Neuron.0 are laid out as neuron1 and neuron0, and the ``neuron_threshold`` bench holds Neuron.1 beside the inverters 1/4 and 3/4 and prints the distance between the two owners of t2 and of t6 at every corner, which the encoder's bench must cover. In ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT it ran from −63.4 mV (ff_cold at 125 °C, Neuron.1 first) to +13.4 mV (sf_cold), and −9.7 mV at tt. The four-inverter chains and the encoder are not built: ``unbuilt:adc3:cell/encoder``.
    * - T2
      - A substrate ring closed on Metal1 and tied to VSS cuts the stage inside it off from VDD.
      - The ring leaf carries VDD across its loop on Metal2.
@@ -174,7 +174,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T3
      - The falling edge orders only latch and reset, so returning inputs kick held gates past the rails, or A2 races the latch.
      - Latch closes, then samplers and reference return, then reset.
-     - Not built. ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``
+     - Part built. The ``neuron_threshold`` bench runs the falling edge in this order on the four extracted floating-gate blocks: the inputs, SAMPLE and the reference return while the gates float, and the resets close 2 ns later. In ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT no gate went further than 5.7 mV past its park rail (Neuron.1 at ff_cold, 125 °C), far from forward-biasing a junction. The inputs are ideal sources, so the samplers' own charge kick is not in it. The samplers, the clock phases and the latch are not built: ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``.
    * - T4
      - About 145 transistors and the long-high ramps do not fit CI in 60 minutes on 2 cores.
      - Long-high checks in windows, simulated time counted by a test, the budget redone from the first extracted ramp.
@@ -200,7 +200,7 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F1
      - The arrays alone put 4.0 fF (2:1) and 7.8 fF (4:1:1:1) on their top plates, so a 2.5 fF budget for a whole gate cannot hold.
      - The stages are sized on the parasitic of their extracted netlists, and only what sizing cannot take out is held small.
-     - Built for the inverters 1/4 and 3/4. The sizing reads each stage's gate wiring from its extracted block (9.26 fF on each, 11.15 fF with the inverter's gate and the switch) and sizes the shared comparator on it, pmos 0.82 um for a VM of 634 mV (Sizing of the adc3 inverters, Extracted gates of the inverter stages). ``test_bench_threshold_against_the_model`` in ``tests/test_threshold_extracted.py`` holds the bench's t2 and t6 at tt to the model at the extracted wiring within 5 mV, and the rows ``threshold_t2_tt`` and ``threshold_t6_tt`` of ``signoff/adc3.toml`` read +0.046 and +0.039 LSB in ``signoff run signoff/adc3.toml`` at commit deaebda. The Neurons still use the 0.5 fF estimate until they are laid out.
+     - Built for the inverters 1/4 and 3/4. The sizing reads each stage's gate wiring from its extracted block (9.26 fF on each, 11.15 fF with the inverter's gate and the switch) and sizes the shared comparator on it, pmos 0.82 um for a VM of 634 mV (Sizing of the adc3 inverters, Extracted gates of the inverter stages). ``test_bench_threshold_against_the_model`` in ``tests/test_threshold_extracted.py`` holds the bench's t2 and t6 at tt to the model at the extracted wiring within 5 mV, and the rows ``threshold_t2_tt`` and ``threshold_t6_tt`` of ``signoff/adc3.toml`` read +0.046 and +0.039 LSB in ``signoff run signoff/adc3.toml`` at commit deaebda. The Neurons are sized on their extracted blocks in the same way (9.22 fF of wiring on Neuron.1's gate and 16.31 fF on Neuron.0's), which narrows their pmos to 0.23 and 0.29 um. ``test_neuron_bench_threshold_against_the_model`` holds the neuron_threshold bench at tt to the model within 5 mV at four steps, and every Neuron row at tt read within ±0.026 LSB in ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT.
    * - F2
      - signoff's lvs refuses both ring cells, which hold no device.
      - Confirmed ``tool:`` rows for the two rings, the ring-closure check in their place, and each ring matched inside the blocks that hold it.
@@ -208,11 +208,11 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F3
      - The gate must leave the array's gap to reach an inverter beside the array, which a ban on every route under an array forbids.
      - The gate is the one route allowed under an array, on Metal1 or Metal2 under dummy units.
-     - Built in quarter_inverter and three_quarter_inverter. ``test_gate_is_the_only_route_under_the_array`` in ``tests/test_block.py`` holds, for both stages, that the block puts nothing but the gate's Metal2 under the array's plates. Sizing of the adc3 inverters gives the route's wiring by net (2.41 fF to VSS, 0.56 fF to VDD, 0.11 fF to OUT, 0.03 fF to VIN_UP and 0.02 fF to RESETB on each stage).
+     - Built in quarter_inverter, three_quarter_inverter, neuron1 and neuron0. ``test_gate_is_the_only_route_under_the_array`` in ``tests/test_block.py`` holds, for every stage, that the block puts nothing but the gate's Metal2 under the array's plates. Sizing of the adc3 inverters gives the route's wiring by net (2.41 fF to VSS, 0.56 fF to VDD, 0.11 fF to OUT, 0.03 fF to VIN_UP and 0.02 fF to RESETB on each stage).
    * - F4
      - Every exit from the arrays' gaps passes under an input strip or bus.
      - The gate crosses its own stage's input once, at a right angle, and the report shows the coupling.
-     - Built in both stages. ``test_gate_crosses_its_input_once_at_a_right_angle`` holds one crossing of A's Metal4 strip and none of its bus. The route adds 0.03 fF from the gate to VIN_UP over the array's own 1.43 fF, and Sizing of the adc3 inverters shows the whole 1.46 fF moving t2 by +4.75 mV and t6 by −3.78 mV at tt. It adds to the input's weight, which the sizing takes out.
+     - Built in every stage. cmim_array_4_1_1_1 was rearranged so that TOP leaves through a gap beside the west dummies, and ``test_gate_crosses_its_input_once_at_a_right_angle`` holds, for every stage, one crossing of A's Metal4 strip and none of any bus or of another terminal's strip. The route adds 0.03 fF from the gate to VIN_UP over the array's own 1.43 fF, and Sizing of the adc3 inverters shows the whole 1.46 fF moving t2 by +4.75 mV and t6 by −3.78 mV at tt. It adds to the input's weight, which the sizing takes out.
    * - F5
      - ``signoff extract`` in ``make`` would stop the build of an lvs fault, which then counts as not caught.
      - Extraction has its own target, ``make extracted``, which ``make check`` calls.
@@ -228,4 +228,4 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F8
      - A 10% spread of the 2:1 stages' parasitic moves their thresholds by 3.1 mV.
      - What sizing cannot take out is held under 0.03 LSB at the input.
-     - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda).
+     - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. Neuron.1 has 8.31 fF that does not scale, which moves t2 by +5.16 mV (+0.034 LSB) at cap_bcs, and stands as ``miss:adc3:neuron1_cap_corner_remainder`` (``test_neuron_cap_corner_remainder_is_small``). Neuron.0 has 12.97 fF, but its input has four units, so a fF on its gate moves its thresholds half as far (about 2.9 mV against 5.8 mV), and it stays at +0.027 LSB. The wiring to a Neuron's regenerated inputs moves single steps by at most −0.026 LSB (V12B of Neuron.1 at t2). The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda, and every Neuron step within −0.613 LSB in the run at commit RUNCOMMIT).

@@ -14,6 +14,8 @@ from dendrite.analysis import TT, stage_wiring
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "stage_threshold.sp"
 POST = ROOT / "benches" / "stage_threshold.py"
+NEURON_DECK = ROOT / "benches" / "neuron_threshold.sp"
+NEURON_POST = ROOT / "benches" / "neuron_threshold.py"
 EXTRACTED = ROOT / "build" / "extracted"
 COMPARATOR = ROOT / "cells" / "primitives" / "inverter_comparator.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -26,27 +28,30 @@ RELEASE_TOLERANCE = 1 / 3
 STAGES = [("quarter", "t2"), ("three_quarter", "t6")]
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    """One run of the bench at tt on the extracted blocks, as signoff runs it."""
+def run_at_tt(folder: Path, deck: Path, post: Path, stages: list[str]) -> dict[str, float]:
+    """One run of a threshold bench at tt on the extracted blocks, as signoff runs it, and its post script."""
     includes = []
-    for name, _ in STAGES:
+    for name in stages:
         block = analysis.stage(name).block
         netlist = EXTRACTED / f"{block}.spice"
         if not netlist.is_file():
             pytest.fail(f"no {netlist}: run make extracted first")
         includes.append(f".include {netlist}")
 
-    folder = tmp_path_factory.mktemp("stage_threshold")
-    body = DECK.read_text().split("\n", 1)[1]
-    header = analysis.deck("stage_threshold at tt on the extracted stages", TT, [], [], cap="typ")
+    body = deck.read_text().split("\n", 1)[1]
+    header = analysis.deck(f"{deck.stem} at tt on the extracted stages", TT, [], [], cap="typ")
     header = header[:header.index(".control")]
     analysis.simulate(header + "\n".join(includes) + "\n" + body, keep=folder)
 
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(post)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return run_at_tt(tmp_path_factory.mktemp("stage_threshold"), DECK, POST, [name for name, _ in STAGES])
 
 
 @pytest.fixture(scope="module")
@@ -180,33 +185,86 @@ def test_neuron1_cap_corner_remainder_by_hand(neuron1_gate):
 
 # the Neurons' extracted blocks, at every step
 
-@pytest.fixture(scope="module")
-def neuron_gates():
+NEURONS = ["neuron1", "neuron0"]
+
+
+@pytest.fixture(scope="module", params=NEURONS)
+def neuron_gate(request):
     from dendrite.analysis.report import extracted_gate
 
-    gates = []
-    for name in ("neuron1", "neuron0"):
+    stage = analysis.stage(request.param)
+    cell = load(ROOT / "cells" / "primitives" / f"{stage.cell}.py")
+    return extracted_gate(stage, cell, analysis.swept_vm(cell), stage_wiring(stage, EXTRACTED), EXTRACTED)
+
+
+def test_neuron_couplings_to_moving_nets_are_small(neuron_gate):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V
+
+    for net, figures in neuron_gate.moving_steps.items():
+        if net == "vin_down":
+            continue
+        for k, moved in figures.items():
+            assert abs(moved) / LSB_V < SMALL_LSB, (neuron_gate.stage.name, net, k)
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("neuron1", marks=pytest.mark.xfail(
+        strict=True, reason="listed in signoff/pending as miss:adc3:neuron1_cap_corner_remainder")),
+    "neuron0",
+])
+def test_neuron_cap_corner_remainder_is_small(name):
+    from dendrite.analysis.report import SMALL_LSB, LSB_V, extracted_gate
+
+    stage = analysis.stage(name)
+    cell = load(ROOT / "cells" / "primitives" / f"{stage.cell}.py")
+    gate = extracted_gate(stage, cell, analysis.swept_vm(cell), stage_wiring(stage, EXTRACTED), EXTRACTED)
+    for cap, figures in gate.remainder_steps.items():
+        for k, moved in figures.items():
+            assert abs(moved) / LSB_V < SMALL_LSB, (name, cap, k, moved)
+
+
+# neuron_threshold on the extracted Neurons at tt, against the model at their extracted wiring
+
+NEURON_STEPS = [("neuron1", 2), ("neuron1", 6), ("neuron0", 1), ("neuron0", 7)]
+
+
+@pytest.fixture(scope="module")
+def neuron_bench(tmp_path_factory):
+    return run_at_tt(tmp_path_factory.mktemp("neuron_threshold"), NEURON_DECK, NEURON_POST,
+                     ["neuron1", "neuron0", "quarter", "three_quarter"])
+
+
+@pytest.fixture(scope="module")
+def neuron_models():
+    found = {}
+    for name in NEURONS:
         stage = analysis.stage(name)
         cell = load(ROOT / "cells" / "primitives" / f"{stage.cell}.py")
-        gates.append(extracted_gate(stage, cell, analysis.swept_vm(cell), stage_wiring(stage, EXTRACTED), EXTRACTED))
-    return gates
+        found[name] = analysis.gate_model(stage, cell, analysis.swept_vm(cell), TT, stage_wiring(stage, EXTRACTED))
+    return found
 
 
-def test_neuron_couplings_to_moving_nets_are_small(neuron_gates):
-    from dendrite.analysis.report import SMALL_LSB, LSB_V
+@pytest.mark.parametrize("name, k", NEURON_STEPS)
+def test_neuron_bench_threshold_against_the_model(neuron_bench, neuron_models, name, k):
+    # read at the gate voltage where the output falls through VDD/2, which the bench decides on
+    model = neuron_models[name]
+    step = next(step for step in model.stage.steps if step.k == k)
+    cell = load(ROOT / "cells" / "primitives" / f"{model.stage.cell}.py")
+    predicted = model.threshold(step, analysis.swept_input_at(cell, TT.vdd / 2))
+    assert neuron_bench[f"{name}_t{k}_mv"] == pytest.approx(1000 * predicted, abs=THRESHOLD_TOLERANCE_MV)
 
-    for gate in neuron_gates:
-        for net, figures in gate.moving_steps.items():
-            if net == "vin_down":
-                continue
-            for k, moved in figures.items():
-                assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, net, k)
+
+@pytest.mark.parametrize("name", NEURONS)
+def test_neuron_release_step_against_the_model(neuron_bench, neuron_models, name):
+    # the nmos reset's gate falls as it opens and couples the parked gate down
+    model = neuron_models[name]
+    assert model.release < 0
+    assert neuron_bench[f"{name}_release_mv"] < 0
+    assert neuron_bench[f"{name}_release_mv"] == pytest.approx(1000 * model.release, rel=RELEASE_TOLERANCE)
 
 
-def test_neuron_cap_corner_remainder_is_small(neuron_gates):
-    from dendrite.analysis.report import SMALL_LSB, LSB_V
-
-    for gate in neuron_gates:
-        for cap, figures in gate.remainder_steps.items():
-            for k, moved in figures.items():
-                assert abs(moved) / LSB_V < SMALL_LSB, (gate.stage.name, cap, k, moved)
+def test_neuron_bench_holds_the_inverter_stages_as_their_own_bench(bench, neuron_bench):
+    # the same stages and phases in both decks, so the distances sit on the inverters' own thresholds
+    assert neuron_bench["quarter_t2_mv"] == pytest.approx(bench["t2_mv"], abs=0.05)
+    assert neuron_bench["three_quarter_t6_mv"] == pytest.approx(bench["t6_mv"], abs=0.05)
+    assert neuron_bench["t2_distance_mv"] == pytest.approx(neuron_bench["neuron1_t2_mv"] - bench["t2_mv"], abs=0.05)

@@ -643,7 +643,7 @@ def crossed_section(report: SizingReport) -> list[str]:
     out += [f"The worst shift is {spread(drawn) * 1e3:.1f} mV for the drawn cell and {spread(longer) * 1e3:.1f} mV at "
             f"L = {LONGER_L_UM:g} um. {choice}", ""]
 
-    out += ["What is left for the Neurons", "----------------------------", ""]
+    out += ["What is left for mismatch and drift", "-----------------------------------", ""]
     everywhere = dict(errors)
     for stage, step in stages:
         for spread in report.corners:

@@ -31,8 +31,8 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
-| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, and the cells in them that hold a device: inverter_comparator, inverter_buffer, cmim_array_2_1, reset_switch_p |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, reset_switch_n, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
+| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, neuron1, neuron0, and the cells in them that hold a device: inverter_comparator, inverter_buffer, inverter_neuron1, inverter_neuron0, cmim_array_2_1, cmim_array_4_1_1_1, reset_switch_p, reset_switch_n |
 
 signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports. Inside a block a ring is wiring, so the block's netlist gives it no X line, `signoff/adc3.toml` does not list it, and the block's own lvs matches its loop as part of VSS.
 
@@ -70,7 +70,15 @@ The figures are those of `signoff run signoff/adc3.toml` at commit deaebda. At t
 | `t2_distance_mv`, `t6_distance_mv` | Neuron.1 less the inverter 1/4 at t2, and less the inverter 3/4 at t6 |
 | `neuron1_excursion_mv`, `neuron0_excursion_mv`, `quarter_excursion_mv`, `three_quarter_excursion_mv` | largest move of the block's gates past their park rail (ground for a Neuron, VDD for an inverter stage) from the read-out on, in the runs at VIN = 0 and VIN = VDD |
 
-A threshold whose search did not close prints nothing, and neither does a distance that needs it. No row reads the bench yet.
+A threshold that lies outside 0 to VDD prints nothing, and neither does a distance that needs it, so the rows of that threshold fail for want of a value while the other figures of the run stand. signoff drops every figure of a post script that exits non-zero, and a planted fault that pushes one Neuron.0 step past VDD would then hide the steps that it moves inside the range. A bisection that ended on more than one code, or data that can't be read, fails the run.
+
+| Row | Limit | Where | Worst in the run |
+|---|---|---|---|
+| neuron1_t2_tt, neuron1_t6_tt, neuron0_t1_tt to neuron0_t7_tt | within ±0.1 LSB | tt | −0.026 LSB (Neuron.1, t6) |
+| neuron1_t2, neuron1_t6, neuron0_t1 to neuron0_t7 | within ±0.75 LSB | every corner | −0.613 LSB (Neuron.0, t7, fs_hot) |
+| neuron1_t2_crossed and so on | within ±0.75 LSB | every corner at −40 °C and at 125 °C | −0.613 LSB (Neuron.0, t7, fs_hot at 125 °C) |
+
+The figures are those of `signoff run signoff/adc3.toml` at commit RUNCOMMIT. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest, and t6 follows within 0.1 mV. The encoder's bench must cover that range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
 
 Both decks are written by `benches/threshold_deck.py` from their lists of instances, so the bisection is one piece of code, and a test holds the committed decks to its output. After a change, run `python3 benches/threshold_deck.py` and commit the decks with it. stage_threshold keeps its phases, without the falling edge.
 
@@ -134,6 +142,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | guard_ring_broken (adc3) | quarter_inverter_ring, the ring round the inverter 1/4 and its reset switch, leaves a 0.1 um gap in its Activ and Metal1 loops, which lvs does not see because the loop is still one piece | the ring-closure check on quarter_inverter (`ring open`) |
 | cap_spacing_cut (adc3) | cmim_array_2_1, the array of the inverter 1/4, gets a 7.2 um pitch (its description's floor is cut to let it through), so its bottom plates are 0.2 um apart | drc (M5.b) |
 | refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
+| neuron0_weight_cut (adc3) | cmim_array_4_1_1_1, Neuron.0's array, loses one of its four A units to a dummy, so its input weight is 3:1:1:1. The faults check of `signoff run signoff/adc3.toml` at commit RUNCOMMIT measured t1 at −0.975 LSB and t3 and t5 at −0.305 and +0.359 LSB at tt, and t7 above VDD | spec:neuron0_t1_tt |
 | inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis (`gate_model` at tt on the extracted wiring, run at commit d150fa5) puts t2 1.20 LSB low, and the faults check of `signoff run signoff/adc3.toml` at commit 38dafde measured −1.23 LSB at tt. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
 
 ## Layout of the repository
@@ -160,32 +169,33 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | inverter_comparator | A Y VDD VSS | comparator of the inverters 1/4 and 3/4 (nmos 0.15/0.13 um, pmos 0.82/0.13 um), sized for a switching point of 634 mV |
 | inverter_half | A Y VDD VSS | the half inverter on Vin_up, sized for VDD/2 |
-| inverter_neuron1 | A Y VDD VSS | Neuron.1 inverter at about twice minimum area, sized for 591 mV |
-| inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter at about twice minimum area, sized for 596 mV |
+| inverter_neuron1 | A Y VDD VSS | Neuron.1 inverter (nmos 0.30/0.13 um, pmos 0.23/0.13 um), sized for 568 mV |
+| inverter_neuron0 | A Y VDD VSS | Neuron.0 inverter (nmos 0.30/0.13 um, pmos 0.29/0.13 um), sized for 579 mV |
 | inverter_buffer | A Y VDD VSS | output buffer for a 50 fF load, and the reference driver of the inverter 3/4 |
 | transmission_gate_sampler | A B EN ENB VDD VSS | input sampler pass gate, nmos gate EN and pmos gate ENB |
 | reset_switch_p | RESETB D VDD | minimum pmos (0.15/0.13 um, `RESET_PMOS` of the analysis) that parks the floating gate D of an inverter stage at VDD while RESETB is low |
+| reset_switch_n | RESET D VSS | minimum nmos (0.15/0.13 um, `RESET_NMOS` of the analysis) that parks the floating gate D of a Neuron at ground while RESET is high |
 | cmim_array_2_1 | TOP A B VSS | 2:1 capacitor array of the inverters 1/4 and 3/4 and of Neuron.1 (A two units, B one) |
 | cmim_array_4_1_1_1 | TOP A B C D VSS | 4:1:1:1 capacitor array of Neuron.0 (A four units, B, C and D one each) |
 | substrate_ring | VSS VDD | p+ guard ring tied to VSS, with VDD carried across its west side on Metal2 |
 | nwell_ring | VDD VSS | n+ guard ring in an n-well loop tied to VDD, with VSS carried across on Metal2 |
 
-The switching points of 634, 591 and 596 mV are the `vm` of the three floating-gate inverters' descriptions. They are the targets that `python -m dendrite.analysis report` wrote into Sizing of the adc3 inverters (634.10, 591.43 and 596.19 mV), rounded to the millivolt, and the tests hold the descriptions to a fresh run of it.
+The switching points of 634, 568 and 579 mV are the `vm` of the three floating-gate inverters' descriptions. They are the targets that `python -m dendrite.analysis report` wrote into Sizing of the adc3 inverters (634.10, 568.24 and 578.70 mV) from the extracted stages, rounded to the millivolt, and the tests hold the descriptions to a fresh run of it. The Neuron inverters keep the nmos of 0.30/0.13 um that the first sizing chose for mismatch, and their gates carry more parasitic than its 0.5 fF estimate, so the pmos that puts their thresholds in place is narrower than before (0.23 and 0.29 um in place of 0.37 and 0.40 um).
 
 Each cell is drawn as a stack. The nmos sits above a VSS rail with its substrate tie, the pmos sits below a VDD rail with its n-well tie, and the drains that carry a signal are strapped on Metal1 through the gap between them. An inverter joins its gates with a poly bar in that gap, where the input A is contacted. A transmission gate contacts EN below the nmos and ENB above the pmos. Fingers are drawn by the generator, and straps of one net in several fingers are joined on Metal2.
 
 Every Metal1 pin of a leaf can take a block's Via1. Its label covers at least 0.30 × 0.30 um of Metal1 (Magic's 0.20 um via1 square with 0.05 um of Metal1 round it), and no Metal2 of the leaf comes within 0.21 um (M2.b) of it, unless a via pad of the pin's own covers it whole. The writer refuses a leaf whose pin breaks this and names the pin. In the stack cells the gate contacts sit on 0.30 um square pads, and each strapped net is labelled on a 0.30 um square over its first strap. The two nets of a transmission gate are labelled one above the other, so that a Metal2 join of one net stays clear of the other's pin. The arrays' Metal3 buses are reached by block routes on their own level and are not held to this.
 
-The reset switch is the upper half of such a stack, with one finger. Its source goes up to the VDD rail, its drain is pinned as D on the east side, where the floating-gate wire from the inverter's gate pad comes in, and its gate is contacted below the pmos on the pin RESETB at the bottom edge. D and RESETB are 0.30 um squares of Metal1, which hold a block's Via1 with its enclosure, and the cell draws no Metal2. The LEF that `make` writes gives reset_switch_p a size of 1.49 by 2.16 um.
+The reset switch is the upper half of such a stack, with one finger. Its source goes up to the VDD rail, its drain is pinned as D on the east side, where the floating-gate wire from the inverter's gate pad comes in, and its gate is contacted below the pmos on the pin RESETB at the bottom edge. D and RESETB are 0.30 um squares of Metal1, which hold a block's Via1 with its enclosure, and the cell draws no Metal2. The LEF that `make` writes gives reset_switch_p a size of 1.49 by 2.16 um. reset_switch_n, the Neurons' switch, is the same cell with an nmos, its source on a VSS rail over a p+ tie and its gate pin RESET. It has no n-well, so its drawn bottom edge is the edge of the RESET pin (1.47 by 1.92 um), and it keeps no margin of Metal1 space below the pin for a cell abutted there. It is placed only inside a substrate ring, which keeps the whole space, and the case stands in `signoff/pending` as `miss:primitives:reset_switch_n_pin_on_edge`.
 
 A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand from the kit's area and perimeter capacitance, which the schematic ratio bench in `tests/test_cmim_array.py` matches within 0.2%) on each site of its placement map at a pitch of 7.25 um, which keeps the 7 um Metal5 bottom plates 0.25 um apart (M5.b). The map gives each site as a terminal's letter, `#` for a dummy or `.` for an empty site, and its edge must be all dummies. Each unit's top plate is TOP. The top plates are joined on TopMetal1 straps between neighbours, and TOP comes down a via stack in a gap to a Metal1 pin. A strap adds some coupling to every plate margin that it crosses, so the straps are chosen such that every unit has the same number (two in both arrays). The bottom plates drop through Via4 to Metal4 strips, which run south under the array to one Metal3 bus a terminal, where the terminal is labelled. Dummies have both plates on VSS, joined by Metal5 bridges and TopMetal1 straps, with a TopVia1 tie below the south-west corner and a drop to the VSS bus.
 
 | Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
 |---|---|---|---|---|---|
 | cmim_array_2_1 | 104.21 | 52.04 | +0.13% | +0.14% (ff_cold) | 4.04 |
-| cmim_array_4_1_1_1 | 208.14 | 52.14 | −0.21% (B) | −0.23% (ff_cold) | 7.83 |
+| cmim_array_4_1_1_1 | ARRAY_A | ARRAY_B | ARRAY_TT | ARRAY_WORST | ARRAY_TOP |
 
-These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.12 fF of the 7.83 fF of cmim_array_4_1_1_1). The floating-gate stages must therefore take the parasitic from the extracted netlist.
+These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays, for cmim_array_2_1 in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25, and for cmim_array_4_1_1_1, rearranged since so that its gate leaves beside the west dummies (map `#####`, `#ABA#`, `#..C#`, `#ADA#`, `#####`), in the run at commit RUNCOMMIT. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.11 fF of the 7.82 fF of cmim_array_4_1_1_1 in its own run). The floating-gate stages must therefore take the parasitic from the extracted netlist.
 
 A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
 
@@ -225,7 +235,7 @@ The netlist gives every instance an X line, except a ring, which holds no device
 
 | Net | Route |
 |---|---|
-| the floating gate | Metal2 from the array's TOP pin in its gap, west under the dummies (crossing A's Metal4 strip once, at a right angle), down beside the array, then across the ring's east side to the inverter's gate and the switch's drain. No other route passes under the array |
+| the floating gate | Metal2 from the array's TOP pin in its gap, west under the dummies (crossing A's Metal4 strip once, at a right angle, and no other terminal's strip or bus), down beside the array, then across the ring's east side to the inverter's gate and the switch's drain. No other route passes under the array |
 | a pin inside a ring | Metal2 across the ring's south side to a via stack just outside it. A pin of the ring's own net lands on the loop instead, and a pin of the net the ring carries (VDD) joins the ring's inner crossing pad |
 | every other net | a via stack on the pin, a Metal4 drop, and one Metal3 track a net in the channel below the row. A net whose pins are all in one cell stays in that cell. Ports are labelled on their tracks |
 
@@ -251,6 +261,26 @@ The inverter 3/4 stage, three_quarter_inverter, is the same stage with its B uni
 | VDD, VSS | supply | VDD and VSS of the stage and of the driver |
 
 three_quarter_inverter is 42.01 × 37.435 um (1,573 um²), from its LEF. The extracted netlist of `make extracted` at commit deaebda gives the gate the same 9.26 fF of wiring and coupling as in quarter_inverter (6.46 fF to VSS, 1.46 fF to VIN_UP, 0.65 fF to REFERENCE, 0.56 fF to VDD, 0.11 fF to OUT and 0.02 fF to RESETB). The 0.65 fF to REFERENCE is the array's own coupling from TOP to B, which quarter_inverter has on VDD. It moves with the reference, so it adds to the B unit's weight instead of loading the gate. The reference net has 15.1 fF of wiring and coupling beside its unit (8.14 fF to VSS, 4.41 fF to VIN_UP, 1.31 fF to VDD, 0.65 fF to the gate and 0.57 fF to SAMPLE). The study deck `benches/study/reference_settling.sp`, run at ss, 125 °C and 1.08 V on the build of commit 00066aa, before the ring grew by 0.4 um for the wider comparator (the reference net's figures above are the same in both builds), shows that the extracted stage's reference comes within 1 mV of ground 1.53 ns after SAMPLE rises and within 1 mV of VDD 2.39 ns after it falls.
+
+The Neurons are laid out the same way, with the gate parked at ground. neuron1 holds cmim_array_2_1 with VIN_DOWN on its two A units and V12B on its B unit, and neuron0 holds cmim_array_4_1_1_1 with VIN_DOWN on its four A units and V14B, V12B and V34B on B, C and D. Each has its Neuron inverter and a reset_switch_n inside a neuron_ring, whose VDD crosses on the north side. A west crossing would have to pass over the switch, whose VSS rail and its stub to the loop lie in the way. The inverter 3/4 and Neuron.1 share the 2:1 array. In neuron0 the gate leaves the array's west gap, one site above the south row, and runs under the west dummies as in the other stages.
+
+| Port of neuron1 | Direction | Description |
+|---|---|---|
+| VIN_DOWN | input | Vin_down, on the array's two A units |
+| V12B | input | the regenerated V1/2 node, on the B unit |
+| RESET | input | high: the gate is parked at ground; low: the gate floats |
+| OUT | output | the inverter's output |
+| VDD, VSS | supply | |
+
+| Port of neuron0 | Direction | Description |
+|---|---|---|
+| VIN_DOWN | input | Vin_down, on the array's four A units |
+| V14B, V12B, V34B | input | the regenerated V1/4, V1/2 and V3/4 nodes, on the B, C and D units |
+| RESET | input | high: the gate is parked at ground; low: the gate floats |
+| OUT | output | the inverter's output |
+| VDD, VSS | supply | |
+
+neuron1 is 37.68 × 36.835 um and neuron0 44.93 × 47.285 um, from their LEFs. The extracted netlists of `make extracted` at commit RUNCOMMIT give Neuron.1's gate 9.22 fF of wiring and coupling (6.61 fF to VSS, 1.46 fF to VIN_DOWN, 0.65 fF to V12B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET) and Neuron.0's 16.31 fF (11.15 fF to VSS, 2.70 fF to VIN_DOWN, 0.69, 0.64 and 0.63 fF to V14B, V12B and V34B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET). The couplings to VIN_DOWN and to the regenerated inputs are the arrays' own, about 0.65 fF a unit, so they add to each unit's weight nearly alike.
 
 ## Adding a cell
 
