@@ -2,7 +2,7 @@
 Design review
 =============
 
-The architecture of dendrite-cells was reviewed once before any design work, and the plan was changed for each of the ten findings of the design review of the plan. We keep one row per finding here, with the bench or test that must cover it. Of adc3 only the inverter 1/4 stage is built so far, and nothing of sram8x8, so most covering benches are still rows of ``signoff/pending``, and the table names that row so the two can be closed together. Figures quoted in a failing case come from the stand-in runs of the design review of the plan, not from our own benches.
+The architecture of dendrite-cells was reviewed once before any design work, and the plan was changed for each of the ten findings of the design review of the plan. We keep one row per finding here, with the bench or test that must cover it. Of adc3 only the four floating-gate stages (the inverters 1/4 and 3/4 and the two Neurons) are built so far, and nothing of sram8x8, so most covering benches are still rows of ``signoff/pending``, and the table names that row so the two can be closed together. Figures quoted in a failing case come from the stand-in runs of the design review of the plan, not from our own benches.
 
 Findings of the first review
 ============================
@@ -153,7 +153,7 @@ This stand-in does not show a large drift. The 200 mV that the case assumes is n
 Findings of the third review
 ============================
 
-The third review read the plan after the block cells, the channel router and the clock phases were added. Two of its findings concern the capacitor arrays and guard rings, which are now drawn as primitives. The others wait for the blocks.
+The third review read the plan after the block cells, the channel router and the clock phases were added. Two of its findings concern the capacitor arrays and guard rings, which are drawn as primitives. T1 and T3 are built in part with the four floating-gate stages, and the others wait for the rest of the converter.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T1
      - The raw Neuron.1 output is read by two encoder gates at thresholds about 43 mV apart, which leaves a band of code 0 or 3 at t2.
      - Each Neuron output gets its own four-inverter chain.
-     - Part built. Neuron.1 and Neuron.0 are laid out as neuron1 and neuron0, and the ``neuron_threshold`` bench holds Neuron.1 beside the inverters 1/4 and 3/4 and prints the distance between the two owners of t2 and of t6 at every corner, which the encoder's bench must cover. In ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT it ran from −63.4 mV (ff_cold at 125 °C, Neuron.1 first) to +13.4 mV (sf_cold), and −9.7 mV at tt. The four-inverter chains and the encoder are not built: ``unbuilt:adc3:cell/encoder``.
+     - Part built. Neuron.1 and Neuron.0 are laid out as neuron1 and neuron0, and the ``neuron_threshold`` bench holds Neuron.1 beside the inverters 1/4 and 3/4 and prints the distance between the two owners of t2 and of t6 at every corner, which the encoder's bench must cover. In ``signoff run signoff/adc3.toml`` at commit dcee356 it ran from −63.4 mV (ff_cold at 125 °C, Neuron.1 first) to +13.4 mV (sf_cold), and −9.7 mV at tt. The four-inverter chains and the encoder are not built: ``unbuilt:adc3:cell/encoder``.
    * - T2
      - A substrate ring closed on Metal1 and tied to VSS cuts the stage inside it off from VDD.
      - The ring leaf carries VDD across its loop on Metal2.
@@ -174,7 +174,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T3
      - The falling edge orders only latch and reset, so returning inputs kick held gates past the rails, or A2 races the latch.
      - Latch closes, then samplers and reference return, then reset.
-     - Part built. The ``neuron_threshold`` bench runs the falling edge in this order on the four extracted floating-gate blocks: the inputs, SAMPLE and the reference return while the gates float, and the resets close 2 ns later. In ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT no gate went further than 5.7 mV past its park rail (Neuron.1 at ff_cold, 125 °C), far from forward-biasing a junction. The inputs are ideal sources, so the samplers' own charge kick is not in it. The samplers, the clock phases and the latch are not built: ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``.
+     - Part built. The ``neuron_threshold`` bench runs the falling edge in this order on the four extracted floating-gate blocks: the inputs, SAMPLE and the reference return while the gates float, and the resets close 2 ns later. In ``signoff run signoff/adc3.toml`` at commit dcee356 no gate went further than 5.7 mV past its park rail (Neuron.1 at ff_cold, 125 °C), far from forward-biasing a junction. The inputs are ideal sources, so the samplers' own charge kick is not in it. The samplers, the clock phases and the latch are not built: ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``.
    * - T4
      - About 145 transistors and the long-high ramps do not fit CI in 60 minutes on 2 cores.
      - Long-high checks in windows, simulated time counted by a test, the budget redone from the first extracted ramp.
@@ -200,7 +200,7 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F1
      - The arrays alone put 4.0 fF (2:1) and 7.8 fF (4:1:1:1) on their top plates, so a 2.5 fF budget for a whole gate cannot hold.
      - The stages are sized on the parasitic of their extracted netlists, and only what sizing cannot take out is held small.
-     - Built for the inverters 1/4 and 3/4. The sizing reads each stage's gate wiring from its extracted block (9.26 fF on each, 11.15 fF with the inverter's gate and the switch) and sizes the shared comparator on it, pmos 0.82 um for a VM of 634 mV (Sizing of the adc3 inverters, Extracted gates of the inverter stages). ``test_bench_threshold_against_the_model`` in ``tests/test_threshold_extracted.py`` holds the bench's t2 and t6 at tt to the model at the extracted wiring within 5 mV, and the rows ``threshold_t2_tt`` and ``threshold_t6_tt`` of ``signoff/adc3.toml`` read +0.046 and +0.039 LSB in ``signoff run signoff/adc3.toml`` at commit deaebda. The Neurons are sized on their extracted blocks in the same way (9.22 fF of wiring on Neuron.1's gate and 16.31 fF on Neuron.0's), which narrows their pmos to 0.23 and 0.29 um. ``test_neuron_bench_threshold_against_the_model`` holds the neuron_threshold bench at tt to the model within 5 mV at four steps, and every Neuron row at tt read within ±0.026 LSB in ``signoff run signoff/adc3.toml`` at commit RUNCOMMIT.
+     - Built for every floating-gate stage that is laid out. The sizing reads each stage's gate wiring from its extracted block (9.26 fF on each inverter stage, 11.15 fF with the inverter's gate and the switch) and sizes the shared comparator on it, pmos 0.82 um for a VM of 634 mV (Sizing of the adc3 inverters, Extracted gates). ``test_bench_threshold_against_the_model`` in ``tests/test_threshold_extracted.py`` holds the bench's t2 and t6 at tt to the model at the extracted wiring within 5 mV, and the rows ``threshold_t2_tt`` and ``threshold_t6_tt`` of ``signoff/adc3.toml`` read +0.046 and +0.039 LSB in ``signoff run signoff/adc3.toml`` at commit deaebda. The Neurons are sized on their extracted blocks in the same way (9.22 fF of wiring on Neuron.1's gate and 16.31 fF on Neuron.0's), which narrows their pmos to 0.23 and 0.29 um. ``test_neuron_bench_threshold_against_the_model`` holds the neuron_threshold bench at tt to the model within 5 mV at four steps, and every Neuron row at tt read within ±0.026 LSB in ``signoff run signoff/adc3.toml`` at commit dcee356.
    * - F2
      - signoff's lvs refuses both ring cells, which hold no device.
      - Confirmed ``tool:`` rows for the two rings, the ring-closure check in their place, and each ring matched inside the blocks that hold it.
@@ -228,4 +228,4 @@ The fourth review read the landed arrays, rings and rule checks against the plan
    * - F8
      - A 10% spread of the 2:1 stages' parasitic moves their thresholds by 3.1 mV.
      - What sizing cannot take out is held under 0.03 LSB at the input.
-     - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. Neuron.1 has 8.31 fF that does not scale, which moves t2 by +5.16 mV (+0.034 LSB) at cap_bcs, and stands as ``miss:adc3:neuron1_cap_corner_remainder`` (``test_neuron_cap_corner_remainder_is_small``). Neuron.0 has 12.97 fF, but its input has four units, so a fF on its gate moves its thresholds half as far (about 2.9 mV against 5.8 mV), and it stays at +0.027 LSB. The wiring to a Neuron's regenerated inputs moves single steps by at most −0.026 LSB (V12B of Neuron.1 at t2). The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda, and every Neuron step within −0.613 LSB in the run at commit RUNCOMMIT).
+     - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. Neuron.1 has 8.31 fF that does not scale, which moves t2 by +5.16 mV (+0.034 LSB) at cap_bcs, and stands as ``miss:adc3:neuron1_cap_corner_remainder`` (``test_neuron_cap_corner_remainder_is_small``). Neuron.0 has 12.97 fF, but its input has four units, so a fF on its gate moves its thresholds half as far (about 2.9 mV against 5.8 mV), and it stays at +0.027 LSB. The wiring to a Neuron's regenerated inputs moves single steps by at most −0.026 LSB (V12B of Neuron.1 at t2). The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda, and every Neuron step within −0.613 LSB in the run at commit dcee356).

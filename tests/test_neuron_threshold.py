@@ -1,20 +1,19 @@
 """neuron_threshold bench and its post script on stand-in blocks, and the generator of both threshold benches."""
 
-import os
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import threshold_bench
+from threshold_bench import BenchFailed
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECK = BENCHES / "neuron_threshold.sp"
 POST = BENCHES / "neuron_threshold.py"
 CASES = ROOT / "tests" / "cases" / "neuron_threshold"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 NEURONS = ["neuron1_t2", "neuron1_t6", "neuron0_t1", "neuron0_t3", "neuron0_t5", "neuron0_t7"]
 STEPS = {"neuron1_t2": 2, "neuron1_t6": 6, "neuron0_t1": 1, "neuron0_t3": 3, "neuron0_t5": 5, "neuron0_t7": 7}
@@ -39,51 +38,18 @@ LATE = ["neuron1_late", "neuron0_outward", "quarter_early", "three_quarter_early
 EARLY = ["neuron1_early", "neuron0_inward", "quarter_late", "three_quarter_late"]
 
 
-class BenchFailed(Exception):
-    pass
-
-
 def resolution_mv(vdd: float) -> float:
     """One step of the bench's 16-step bisection."""
     return 1000 * vdd / 2**16
 
 
 def post(folder: Path | None) -> tuple[int, dict[str, float], str]:
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for name, value in FIGURE.findall(done.stdout):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return threshold_bench.post(POST, folder)
 
 
 def run_bench(folder: Path, stand_ins: list[str], vdd: float = 1.2) -> tuple[int, dict[str, float], str]:
     """Runs the bench on stand-in blocks as signoff would, then its post script in the run's folder."""
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-
-    # signoff's header in place of the title line, without models
-    header = ["* test run", ".option seed=1", ".temp 27", f".param vdd={vdd}"]
-    header += [f".include {CASES / name}.spice" for name in stand_ins]
-    deck = "\n".join(header) + "\n" + DECK.read_text().split("\n", 1)[1]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-
-    # ngspice exits 0 after most errors in .control, so its messages are read as well
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise BenchFailed("\n".join(errors) or output[-2000:])
-
-    assert not FIGURE.findall(done.stdout), FIGURE.findall(done.stdout)
-    return post(folder)
+    return threshold_bench.run_bench(DECK, POST, folder, [CASES / f"{name}.spice" for name in stand_ins], vdd)
 
 
 def thresholds(stand_ins: list[str]) -> dict[str, float]:

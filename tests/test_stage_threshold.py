@@ -1,19 +1,17 @@
 """stage_threshold bench and its post script, on stand-in stages whose thresholds and release steps are known."""
 
-import os
-import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import threshold_bench
+from threshold_bench import BenchFailed
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "stage_threshold.sp"
 POST = ROOT / "benches" / "stage_threshold.py"
 CASES = ROOT / "tests" / "cases" / "stage_threshold"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 NAMES = ["mv", "error_lsb", "release_mv"]
 
 # thresholds (V) and gate steps (mV) written into the stand-ins
@@ -25,25 +23,13 @@ STAND_INS = {
 }
 
 
-class BenchFailed(Exception):
-    pass
-
-
 def resolution_mv(vdd: float) -> float:
     """One step of the bench's 16-step bisection."""
     return 1000 * vdd / 2**16
 
 
 def post(folder: Path | None) -> tuple[int, dict[str, float], str]:
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for name, value in FIGURE.findall(done.stdout):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return threshold_bench.post(POST, folder)
 
 
 def stand_ins(quarter: str, three_quarter: str) -> list[Path]:
@@ -52,29 +38,7 @@ def stand_ins(quarter: str, three_quarter: str) -> list[Path]:
 
 def run_bench(folder: Path, cells: list[Path], vdd: float = 1.2) -> tuple[int, dict[str, float], str]:
     """Runs the bench on two stand-ins as signoff would, then its post script in the run's folder."""
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-
-    # signoff's header in place of the title line, without models
-    header = ["* test run", ".option seed=1", ".temp 27", f".param vdd={vdd}"]
-    header += [f".include {path}" for path in cells]
-    deck = "\n".join(header) + "\n" + DECK.read_text().split("\n", 1)[1]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-
-    # ngspice exits 0 after most errors in .control, so its messages are read as well
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise BenchFailed("\n".join(errors) or output[-2000:])
-
-    # the deck's own log must hold nothing that reads as a figure
-    assert not FIGURE.findall(done.stdout), FIGURE.findall(done.stdout)
-    return post(folder)
+    return threshold_bench.run_bench(DECK, POST, folder, cells, vdd)
 
 
 # thresholds and release steps

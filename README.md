@@ -78,7 +78,7 @@ A threshold that lies outside 0 to VDD prints nothing, and neither does a distan
 | neuron1_t2, neuron1_t6, neuron0_t1 to neuron0_t7 | within ±0.75 LSB | every corner | −0.613 LSB (Neuron.0, t7, fs_hot) |
 | neuron1_t2_crossed and so on | within ±0.75 LSB | every corner at −40 °C and at 125 °C | −0.613 LSB (Neuron.0, t7, fs_hot at 125 °C) |
 
-The figures are those of `signoff run signoff/adc3.toml` at commit RUNCOMMIT. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest, and t6 follows within 0.1 mV. The encoder's bench must cover that range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
+The figures are those of `signoff run signoff/adc3.toml` at commit dcee356. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest, and t6 follows within 0.1 mV. The encoder's bench must cover that range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
 
 Both decks are written by `benches/threshold_deck.py` from their lists of instances, so the bisection is one piece of code, and a test holds the committed decks to its output. After a change, run `python3 benches/threshold_deck.py` and commit the decks with it. stage_threshold keeps its phases, without the falling edge.
 
@@ -142,7 +142,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | guard_ring_broken (adc3) | quarter_inverter_ring, the ring round the inverter 1/4 and its reset switch, leaves a 0.1 um gap in its Activ and Metal1 loops, which lvs does not see because the loop is still one piece | the ring-closure check on quarter_inverter (`ring open`) |
 | cap_spacing_cut (adc3) | cmim_array_2_1, the array of the inverter 1/4, gets a 7.2 um pitch (its description's floor is cut to let it through), so its bottom plates are 0.2 um apart | drc (M5.b) |
 | refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
-| neuron0_weight_cut (adc3) | cmim_array_4_1_1_1, Neuron.0's array, loses one of its four A units to a dummy, so its input weight is 3:1:1:1. The faults check of `signoff run signoff/adc3.toml` at commit RUNCOMMIT measured t1 at −0.975 LSB and t3 and t5 at −0.305 and +0.359 LSB at tt, and t7 above VDD | spec:neuron0_t1_tt |
+| neuron0_weight_cut (adc3) | cmim_array_4_1_1_1, Neuron.0's array, loses one of its four A units to a dummy, so its input weight is 3:1:1:1. The faults check of `signoff run signoff/adc3.toml` at commit dcee356 measured t1 at −0.975 LSB and t3 and t5 at −0.305 and +0.359 LSB at tt, and t7 above VDD | spec:neuron0_t1_tt |
 | inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis (`gate_model` at tt on the extracted wiring, run at commit d150fa5) puts t2 1.20 LSB low, and the faults check of `signoff run signoff/adc3.toml` at commit 38dafde measured −1.23 LSB at tt. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
 
 ## Layout of the repository
@@ -193,9 +193,9 @@ A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand f
 | Array | A (fF) | B (fF) | Ratio error at tt | Worst over the corners | TOP to dummies and substrate (fF) |
 |---|---|---|---|---|---|
 | cmim_array_2_1 | 104.21 | 52.04 | +0.13% | +0.14% (ff_cold) | 4.04 |
-| cmim_array_4_1_1_1 | ARRAY_A | ARRAY_B | ARRAY_TT | ARRAY_WORST | ARRAY_TOP |
+| cmim_array_4_1_1_1 | 208.20 | 52.08 | −0.06% (B) | −0.06% (ff_cold) | 7.82 |
 
-These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays, for cmim_array_2_1 in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25, and for cmim_array_4_1_1_1, rearranged since so that its gate leaves beside the west dummies (map `#####`, `#ABA#`, `#..C#`, `#ADA#`, `#####`), in the run at commit RUNCOMMIT. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.11 fF of the 7.82 fF of cmim_array_4_1_1_1 in its own run). The floating-gate stages must therefore take the parasitic from the extracted netlist.
+These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays, for cmim_array_2_1 in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25, and for cmim_array_4_1_1_1, rearranged since so that its gate leaves beside the west dummies (map `#####`, `#ABA#`, `#..C#`, `#ADA#`, `#####`), in the run at commit dcee356. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.11 fF of the 7.82 fF of cmim_array_4_1_1_1 in its own run). The floating-gate stages must therefore take the parasitic from the extracted netlist.
 
 A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
 
@@ -280,7 +280,7 @@ The Neurons are laid out the same way, with the gate parked at ground. neuron1 h
 | OUT | output | the inverter's output |
 | VDD, VSS | supply | |
 
-neuron1 is 37.68 × 36.835 um and neuron0 44.93 × 47.285 um, from their LEFs. The extracted netlists of `make extracted` at commit RUNCOMMIT give Neuron.1's gate 9.22 fF of wiring and coupling (6.61 fF to VSS, 1.46 fF to VIN_DOWN, 0.65 fF to V12B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET) and Neuron.0's 16.31 fF (11.15 fF to VSS, 2.70 fF to VIN_DOWN, 0.69, 0.64 and 0.63 fF to V14B, V12B and V34B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET). The couplings to VIN_DOWN and to the regenerated inputs are the arrays' own, about 0.65 fF a unit, so they add to each unit's weight nearly alike.
+neuron1 is 37.68 × 36.835 um and neuron0 44.93 × 47.285 um, from their LEFs. The extracted netlists of `make extracted` at commit dcee356 give Neuron.1's gate 9.22 fF of wiring and coupling (6.61 fF to VSS, 1.46 fF to VIN_DOWN, 0.65 fF to V12B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET) and Neuron.0's 16.31 fF (11.15 fF to VSS, 2.70 fF to VIN_DOWN, 0.69, 0.64 and 0.63 fF to V14B, V12B and V34B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET). The couplings to VIN_DOWN and to the regenerated inputs are the arrays' own, about 0.65 fF a unit, so they add to each unit's weight nearly alike.
 
 ## Adding a cell
 
