@@ -162,6 +162,45 @@ def test_gate_crosses_its_input_once_at_a_right_angle(stage):
     assert (box.width(), box.height()) == (cmim_array.STRIP, block_layout.GATE)
 
 
+# the net of a leaf shape that lies over labels: a strip from bus B (y 0 to 10) up across bus A (y 20 to 30)
+
+STRIP = (0, 5, 4, 100)
+BUSES = [("B", "metal3", (-10, 0, 10, 10)), ("A", "metal3", (-20, 20, 20, 30))]
+
+
+@pytest.mark.parametrize("layer, rect, labels, vias, expected", [
+    ("metal4", STRIP, BUSES[:1], [], "B"),
+    ("metal4", STRIP, BUSES, [(0, 5, 4, 9)], "B"),
+    ("metal4", STRIP, BUSES[::-1], [(0, 5, 4, 9)], "B"),
+    ("metal4", STRIP, BUSES, [(0, 22, 4, 26)], "A"),
+    ("metal4", STRIP, BUSES, [], None),
+    ("metal4", STRIP, BUSES, [(0, 5, 4, 9), (0, 22, 4, 26)], None),
+    ("metal4", STRIP, BUSES, [(0, 50, 4, 54)], None),
+    ("metal3", (-5, 0, 5, 30), BUSES, [], None),
+    ("metal3", (-5, 0, 5, 30), [BUSES[0], ("A", "metal4", (-20, 20, 20, 30))], [], "B"),
+    ("metal4", STRIP, [], [], None),
+])
+def test_shape_net(layer, rect, labels, vias, expected):
+    assert block_layout.shape_net(layer, rect, labels, vias) == expected
+
+
+def test_array_strips_take_their_own_terminal(primitive_shapes):
+    # in neuron0 every strip of B, C and D crosses A's bus on its way to its own
+    block, drawings = load_stage("neuron0", primitive_shapes)
+    array = drawings["cmim_array_4_1_1_1"]
+    pins = block.pins()
+    labels = [(pins[("array", port)], layer, rect) for port, layer, rect in array.labels]
+    vias = [rect for layer, rect in array.paint if layer.startswith("via")]
+    found = {}
+    for port, _, bus in array.labels:
+        if port in ("TOP", "VSS"):
+            continue
+        for layer, rect in array.paint:
+            if layer == "metal4" and bus[1] - 50 <= rect[1] <= bus[3] and rect[3] - rect[1] > 1000:
+                found.setdefault(port, set()).add(block_layout.shape_net(layer, rect, labels, vias))
+    assert found == {"A": {"VIN_DOWN"}, "B": {"V14B"}, "C": {"V12B"}, "D": {"V34B"}}
+
+
 def test_each_port_is_labelled_once_on_its_track(stage):
     block, drawings = stage
     drawn = block_layout.drawing(block, drawings)

@@ -302,27 +302,6 @@ def test_post_drops_a_distance_whose_neuron_failed(tmp_path):
                                     ["quarter", "three_quarter"], ["t2"])
 
 
-def test_post_fails_on_an_empty_file(tmp_path):
-    (tmp_path / "neuron_threshold.txt").write_text("")
-    status, figures, _ = post(tmp_path)
-    assert status != 0
-    assert figures == {}
-
-
-def test_post_fails_without_a_file(tmp_path):
-    status, figures, errors = post(tmp_path)
-    assert status != 0
-    assert figures == {}
-    assert "cannot read" in errors
-
-
-def test_post_fails_without_its_folder():
-    status, figures, errors = post(None)
-    assert status != 0
-    assert figures == {}
-    assert "SIGNOFF_DIR" in errors
-
-
 # generator
 
 def test_committed_decks_are_the_generated_ones(tmp_path):

@@ -154,22 +154,30 @@ def test_post_fails_on_codes_outside_the_range(tmp_path):
     assert figures == {}
 
 
-def test_post_fails_on_an_empty_file(tmp_path):
-    (tmp_path / "stage_threshold.txt").write_text("")
-    status, figures, _ = post(tmp_path)
+# both threshold benches' post scripts, on a data file that is empty or missing and without their folder
+
+POSTS = [(POST, "stage_threshold.txt"), (ROOT / "benches" / "neuron_threshold.py", "neuron_threshold.txt")]
+
+
+@pytest.mark.parametrize("script, data", POSTS, ids=lambda value: getattr(value, "stem", value))
+def test_post_fails_on_an_empty_file(tmp_path, script, data):
+    (tmp_path / data).write_text("")
+    status, figures, _ = threshold_bench.post(script, tmp_path)
     assert status != 0
     assert figures == {}
 
 
-def test_post_fails_without_a_file(tmp_path):
-    status, figures, errors = post(tmp_path)
+@pytest.mark.parametrize("script, data", POSTS, ids=lambda value: getattr(value, "stem", value))
+def test_post_fails_without_a_file(tmp_path, script, data):
+    status, figures, errors = threshold_bench.post(script, tmp_path)
     assert status != 0
     assert figures == {}
     assert "cannot read" in errors
 
 
-def test_post_fails_without_its_folder():
-    status, figures, errors = post(None)
+@pytest.mark.parametrize("script, data", POSTS, ids=lambda value: getattr(value, "stem", value))
+def test_post_fails_without_its_folder(script, data):
+    status, figures, errors = threshold_bench.post(script, None)
     assert status != 0
     assert figures == {}
     assert "SIGNOFF_DIR" in errors

@@ -194,19 +194,25 @@ def leaf_obstacles(block: Block, drawings: dict[str, Drawing], placed: dict[str,
     for name, where in placed.items():
         drawing = drawings[where.instance.cell]
         vias = [rect for layer, rect in drawing.paint if layer.startswith("via")]
+        labels = [(pins[(name, port)], layer, rect) for port, layer, rect in drawing.labels]
         for layer, rect in drawing.paint:
-            if layer not in ROUTED:
-                continue
-            # a shape over a label is taken as that pin's metal, which holds for the via stacks and
-            # strips that the leaf writers put on their pins
-            over = [(port, label_layer, label) for port, label_layer, label in drawing.labels if not apart(rect, label, 0)]
-            nets = {pins[(name, port)] for port, _, _ in over}
-            if len(nets) > 1:
-                # a strip that runs across other terminals' buses belongs to the one it meets through a via
-                nets = {pins[(name, port)] for port, label_layer, label in over
-                        if label_layer == layer or any(not apart(via, rect, 0) and not apart(via, label, 0) for via in vias)}
-            net = nets.pop() if len(nets) == 1 else None
-            occupancy.add(layer, where.rect(rect), net, f"{name} ({where.instance.cell})")
+            if layer in ROUTED:
+                occupancy.add(layer, where.rect(rect), shape_net(layer, rect, labels, vias),
+                              f"{name} ({where.instance.cell})")
+
+
+def shape_net(layer: str, rect: Rect, labels: list[tuple[str, str, Rect]], vias: list[Rect]) -> str | None:
+    """The net of a leaf shape from the (net, layer, rect) labels it lies over, or None for no one net.
+
+    A shape over a label is taken as that pin's metal, which holds for the via stacks and strips that
+    the leaf writers put on their pins. A strip that runs across other terminals' buses belongs to the
+    label on its own layer or to the one it meets through a via."""
+    over = [(net, label_layer, label) for net, label_layer, label in labels if not apart(rect, label, 0)]
+    nets = {net for net, _, _ in over}
+    if len(nets) > 1:
+        nets = {net for net, label_layer, label in over
+                if label_layer == layer or any(not apart(via, rect, 0) and not apart(via, label, 0) for via in vias)}
+    return nets.pop() if len(nets) == 1 else None
 
 
 def pins_of(block: Block, drawings: dict[str, Drawing], placed: dict[str, Placed]) -> list[Pin]:

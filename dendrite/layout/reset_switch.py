@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from ..description import NmosResetSwitch, ResetSwitch
 from .devices import DeviceShape, device_key
-from .drawing import CONT, CONT_ACTIV, NWELL_NTAP, POLY_ACTIV, M1_SPACE, Drawing, shift
+from .drawing import CONT, CONT_ACTIV, M1_SPACE, NWELL_NTAP, POLY_ACTIV, Drawing, shift
 from .stack import MARGIN, PAD_CLEAR, PAD_M1, RAIL, TAP, TAP_CLEAR, _gate_pad, _rail_and_tap
 
 # a Via1 with its Metal1 enclosure fits on a pin
