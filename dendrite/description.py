@@ -182,6 +182,46 @@ class NmosResetSwitch(Cell):
         return {"nmos": self.nmos}
 
 
+# logic leaves: every function and its ports
+LOGIC_PORTS = {
+    "inverter": ("A", "Y", "VDD", "VSS"),
+    "nor2": ("A", "B", "Y", "VDD", "VSS"),
+}
+
+
+@dataclass
+class LogicGate(Cell):
+    """A logic leaf of the common row height. nmos and pmos give the size of the device on each input;
+    a NOR2 puts its two nmos in parallel and its two pmos in series, each a generator instance of its own."""
+
+    function: str = "inverter"
+    nmos: Mos | None = None
+    pmos: Mos | None = None
+    family: ClassVar[str] = "logic"
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return LOGIC_PORTS.get(self.function, ())
+
+    @property
+    def required_ports(self) -> tuple[str, ...]:
+        return self.ports
+
+    def devices(self) -> dict[str, Mos]:
+        return {"nmos": self.nmos, "pmos": self.pmos}
+
+    def check(self) -> None:
+        if self.function not in LOGIC_PORTS:
+            raise DescriptionError(self.source, "function",
+                                   f"{self.function!r} is not a logic function ({', '.join(LOGIC_PORTS)})")
+        super().check()
+        if self.function != "inverter":
+            for where, mos in self.devices().items():
+                if mos.fingers != 1:
+                    raise DescriptionError(self.source, f"{where}.fingers",
+                                           f"a {self.function} is drawn with one finger on each input")
+
+
 RING_MIN_WIDTH_UM = 0.30
 RING_SIDES = ("north", "south", "east", "west")
 
@@ -387,7 +427,9 @@ class Block(Cell):
     def check(self) -> None:
         super().check()
         _size(self.source, "row_height", self.row_height, 1.0)
-        _size(self.source, "space", self.space, 0.5)
+        # abutted cells share their rails and wells; a gap narrower than 0.5 um leaves no room between wells
+        if type(self.space) not in (int, float) or self.space != 0:
+            _size(self.source, "space", self.space, 0.5)
         if not isinstance(self.instances, tuple) or not self.instances:
             raise DescriptionError(self.source, "instances", "no instances")
         names = set()

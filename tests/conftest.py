@@ -16,10 +16,18 @@ DOCUMENTED_PORTS = {
 }
 
 
+LOGIC_PORTS = {
+    "inverter": ["A", "Y", "VDD", "VSS"],
+    "nor2": ["A", "B", "Y", "VDD", "VSS"],
+}
+
+
 def documented_ports(cell) -> list[str]:
     # an array's ports are its top plate, its terminals in order and the dummies' net
     if type(cell).__name__ == "CmimArray":
         return ["TOP", *(name for name, _ in cell.terminals), "VSS"]
+    if type(cell).__name__ == "LogicGate":
+        return LOGIC_PORTS[cell.function]
     return DOCUMENTED_PORTS[type(cell).__name__]
 
 

@@ -72,15 +72,17 @@ def test_fingers_are_repeated_instances(path):
     cell = load(path)
     lines = instances(netlist.subcircuit(cell))
     assert len({words[0].upper() for words in lines}) == len(lines)
+    # a logic gate repeats its device on every input
+    inputs = len(cell.ports) - 3 if cell.family == "logic" else 1
     for mos in cell.devices().values():
         own = [words for words in lines if mos.device in words]
-        assert len(own) == mos.fingers
+        assert len(own) == mos.fingers * inputs
         for words in own:
             values = parameters(words)
             assert microns(values["w"]) == pytest.approx(mos.finger_w, abs=1e-9)
             assert microns(values["l"]) == pytest.approx(mos.l, abs=1e-9)
             assert values.get("ng", "1") == "1"
-    assert len(lines) == sum(mos.fingers for mos in cell.devices().values())
+    assert len(lines) == inputs * sum(mos.fingers for mos in cell.devices().values())
 
 
 @pytest.mark.parametrize("path", ALL, ids=lambda path: path.stem)

@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
-from ..description import Cell, CmimArray, Inverter, NmosResetSwitch, ResetSwitch, Ring, TransmissionGate
-from . import cmim_array, inverter, reset_switch, ring, transmission_gate
+from ..description import Cell, CmimArray, Inverter, LogicGate, NmosResetSwitch, ResetSwitch, Ring, TransmissionGate
+from . import cmim_array, inverter, logic, reset_switch, ring, transmission_gate
 from .devices import DeviceShape
 from .drawing import Drawing, pins_hold_via1
 
@@ -15,6 +15,8 @@ def drawing_for(cell: Cell, shapes: dict[str, DeviceShape]) -> Drawing:
         result = cmim_array.drawing(cell)
     elif isinstance(cell, Inverter):
         result = inverter.drawing(cell, shapes)
+    elif isinstance(cell, LogicGate):
+        result = logic.drawing(cell, shapes)
     elif isinstance(cell, TransmissionGate):
         result = transmission_gate.drawing(cell, shapes)
     elif isinstance(cell, (ResetSwitch, NmosResetSwitch)):

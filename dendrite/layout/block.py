@@ -336,7 +336,7 @@ def route_ring_contents(block: Block, drawing: BlockDrawing, occupancy: Occupanc
 
 def outside_drops(block: Block, pins: list[Pin], placed: dict[str, Placed]) -> list[Drop]:
     """Via points of the pins outside every ring: a ring's own net anywhere on its south side."""
-    drops = []
+    drops, leaves = [], []
     for pin in pins:
         instance = block.instance(pin.instance)
         if instance.inside or pin.net == block.gate:
@@ -353,8 +353,25 @@ def outside_drops(block: Block, pins: list[Pin], placed: dict[str, Placed]) -> l
             else:
                 drops.append(Drop(pin.net, owner, "metal1", [centre(pin.rect)[0]], centre(pin.rect)[1]))
             continue
-        drops.append(Drop(pin.net, owner, pin.layer, slide(pin.rect, HOLD), centre(pin.rect)[1]))
-    return drops
+        leaves.append(Drop(pin.net, owner, pin.layer, slide(pin.rect, HOLD), centre(pin.rect)[1]))
+    return drops + merge_abutted(leaves, pins)
+
+
+def merge_abutted(drops: list[Drop], pins: list[Pin]) -> list[Drop]:
+    """One drop for the pins of one net that abut in a line, as the rails of abutted logic leaves do."""
+    rects = {f"{pin.instance}.{pin.port}": pin.rect for pin in pins}
+    merged: list[tuple[Drop, Rect | None]] = []
+    for drop in sorted(drops, key=lambda drop: rects[drop.owner][0] if drop.owner in rects else 0):
+        rect = rects.get(drop.owner) if drop.layer == "metal1" else None
+        for index, (other, span) in enumerate(merged):
+            if (rect is not None and span is not None and other.net == drop.net and other.layer == drop.layer
+                    and (span[1], span[3]) == (rect[1], rect[3]) and span[0] <= rect[2] and rect[0] <= span[2]):
+                union = (min(span[0], rect[0]), span[1], max(span[2], rect[2]), span[3])
+                merged[index] = (Drop(drop.net, other.owner, drop.layer, slide(union, HOLD), drop.y), union)
+                break
+        else:
+            merged.append((drop, rect))
+    return [drop for drop, _ in merged]
 
 
 def route_channel(block: Block, drawing: BlockDrawing, occupancy: Occupancy, drops: list[Drop],
