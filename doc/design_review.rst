@@ -229,3 +229,29 @@ The fourth review read the landed arrays, rings and rule checks against the plan
      - A 10% spread of the 2:1 stages' parasitic moves their thresholds by 3.1 mV.
      - What sizing cannot take out is held under 0.03 LSB at the input.
      - Not met. Sizing of the adc3 inverters gives 9.7 fF (inverter 1/4) and 9.0 fF (inverter 3/4) of gate parasitic that does not scale with the units, which moves the thresholds by up to −5.5 mV (0.037 LSB) with the units at cap_bcs and +4.6 mV (0.030 LSB) at cap_wcs. The couplings to nets that move in evaluation (OUT, RESETB) stay under 0.01 LSB. ``test_cap_corner_remainder_is_small`` in ``tests/test_threshold_extracted.py`` fails on it and stands as ``miss:adc3:cap_corner_remainder`` in ``signoff/pending``. Neuron.1 has 8.31 fF that does not scale, which moves t2 by +5.16 mV (+0.034 LSB) at cap_bcs, and stands as ``miss:adc3:neuron1_cap_corner_remainder`` (``test_neuron_cap_corner_remainder_is_small``). Neuron.0 has 12.97 fF, but its input has four units, so a fF on its gate moves its thresholds half as far (about 2.9 mV against 5.8 mV), and it stays at +0.027 LSB. The wiring to a Neuron's regenerated inputs moves single steps by at most −0.026 LSB (V12B of Neuron.1 at t2). The threshold rows at every corner hold regardless (t2 within +0.62 LSB at sf_cold, 125 °C, in the run at commit deaebda, and every Neuron step within −0.613 LSB in the run at commit dcee356).
+
+Findings of the fifth review
+============================
+
+The fifth review read the plan's assembly of adc3 (the samplers, the clock phases, the logic leaves, the regeneration chains, the encoder, the output stage and the top). Each of its three findings concerns a part that is not built yet, so each row names the pending row that stands until the covering bench or test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 32 35
+
+   * - No.
+     - Finding
+     - Fix in the plan
+     - Status
+   * - G1
+     - The CI budget counted conversions only, and missed the temperature points of the ``at`` rows, the faults' reruns, the 100 us drift hold and the 20 us park.
+     - Simulated periods are counted at each bench's step, over every ``at`` point, fault rerun, hold and long-high conversion. Parked current comes from an operating point and drift from a quiet hold, each compared once with the full transient, and the spec faults target tt rows.
+     - Not built. The budget test comes with the first extracted ramp: ``unbuilt:adc3:bench/ramp``, ``unbuilt:adc3:bench/park`` and ``unbuilt:adc3:bench/drift``.
+   * - G2
+     - A decision-driven net that couples into Vin_up closes a loop through the stage that made the decision (V12B at t4, V14B at t2, V34B at t6), which can latch code 5 or 1 at the 3-to-4 step.
+     - Vin_up and Vin_down run in a channel of their own between VSS tracks, no decision-driven net crosses them or a floating gate, and the ramp drives VIN through the datasheet's source resistance.
+     - Not built. The test that reads the extracted adc3 for such a coupling and the encoder bench on the extracted top come with the top and the encoder: ``unbuilt:adc3:cell/top`` and ``unbuilt:adc3:cell/encoder``. The largest source resistance comes with the samplers: ``unbuilt:adc3:cell/refresh``.
+   * - G3
+     - Settling to 0.1 LSB with the kicks cannot hold for VIN within about 1 mV of t2, t4 and t6, where a stage decides late and its regenerated node kicks Vin_down near the end of the evaluation.
+     - Settling is held for VIN more than 2 mV from those steps. Closer, the codes are judged by the encoder bench, with a hand proof that every late kick is upward and masked.
+     - Not built. The sampler_settling bench and the hand proof come with the samplers (``unbuilt:adc3:cell/refresh``), and the encoder bench with the encoder (``unbuilt:adc3:cell/encoder``).

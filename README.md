@@ -31,8 +31,8 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, reset_switch_n, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring |
-| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, neuron1, neuron0, and the cells in them that hold a device: inverter_comparator, inverter_buffer, inverter_neuron1, inverter_neuron0, cmim_array_2_1, cmim_array_4_1_1_1, reset_switch_p, reset_switch_n |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, reset_switch_n, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring, and the logic leaves logic_inverter, logic_driver, logic_nor2 and logic_delay |
+| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, neuron1, neuron0, clock_phases, and the cells in them that hold a device: inverter_comparator, inverter_buffer, inverter_neuron1, inverter_neuron0, cmim_array_2_1, cmim_array_4_1_1_1, reset_switch_p, reset_switch_n, logic_inverter, logic_driver, logic_delay, logic_nor2 |
 
 signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports. Inside a block a ring is wiring, so the block's netlist gives it no X line, `signoff/adc3.toml` does not list it, and the block's own lvs matches its loop as part of VSS.
 
@@ -198,6 +198,19 @@ A capacitor array places one kit cap_cmim unit (5.8 um, 51.39 fF at tt by hand f
 These figures were printed by `benches/cmim_array_ratio.sp` on the extracted arrays, for cmim_array_2_1 in the `signoff run signoff/primitives.toml` of `.ci/run` at commit 60bae25, and for cmim_array_4_1_1_1, rearranged since so that its gate leaves beside the west dummies (map `#####`, `#ABA#`, `#..C#`, `#ADA#`, `#####`), in the run at commit dcee356. Note that the top plate's parasitic is larger than the 2.5 fF that the floating-gate budget allows for the whole gate, because the top plates couple to the neighbouring dummies. Of the 4.04 fF of cmim_array_2_1, Magic's extraction in that run puts 3.32 fF on VSS and 0.73 fF on the substrate (5.71 fF and 2.11 fF of the 7.82 fF of cmim_array_4_1_1_1 in its own run). The floating-gate stages must therefore take the parasitic from the extracted netlist.
 
 A ring is a loop of tie diffusion with one row of contacts under a Metal1 loop, around an inner box from (0, 0) to `inner`. Every ring shape keeps at least 0.31 um (NW.d) from the inner box, and the n-well ring's well 0.62 um (NW.b). The other supply crosses the loop on Metal2 between two Metal1 pads with Via1, both labelled, so the Metal1 loop stays closed.
+
+## Logic leaves
+
+The logic of adc3 is built from leaves of one row height, 4.0 um from rail centre to rail centre. The VSS rail is centred on the cell's bottom edge and the VDD rail on its top edge, each 0.48 um of Metal1 over a tie of its own (p+ under VSS, n+ under VDD), and the n-well runs across the whole cell from the gap up past the top edge. Leaves therefore abut in a row with their rails and wells joined, and a row flipped about its VDD rail would share that rail and well. The nmos sit 0.5 um above the VSS tie and the pmos 0.5 um below the VDD tie, one column of devices for each input, each device a generator instance of its own. An output is strapped on Metal1 through the gap, where it is pinned, and each input is contacted on a pad in the gap to the left of its poly. Devices in series are joined on Metal1 between their instances.
+
+| Cell | Ports | Devices (W/L in um) | Purpose |
+|---|---|---|---|
+| logic_inverter | A Y VDD VSS | nmos 0.30/0.13, pmos 0.60/0.13 | inverter of the logic |
+| logic_driver | A Y VDD VSS | three fingers of nmos 0.30/0.13 and pmos 0.60/0.13 | inverter for a phase that runs across the converter |
+| logic_nor2 | A B Y VDD VSS | nmos 0.30/0.13 on each input in parallel, pmos 0.90/0.13 on each input in series (A's at VDD) | NOR2 |
+| logic_delay | A Y VDD VSS | nmos 0.15/1.00, pmos 0.30/1.00 | delay cell, an inverter whose long channels set its delay |
+
+The pins of a leaf are at least 0.64 um apart and 0.32 um from its side edges, so that a block lands a Via1 to Via3 stack on each pin of a row and runs its Metal4 drops past the others. The writer refuses a leaf whose devices leave less than 0.9 um between nmos and pmos in the row, and a NOR2 of more than one finger. In a block the rails of abutted leaves are one pin, which takes a single drop to the channel.
 
 ## Blocks
 
