@@ -11,6 +11,8 @@ XINVERTER_0 low inverter_0 vdd vss logic_inverter
 XINVERTER_1 high inverter_1 vdd vss logic_inverter
 XDRIVER_0 low driver_0 vdd vss logic_driver
 XDRIVER_1 high driver_1 vdd vss logic_driver
+XSTRONG_0 low strong_0 vdd vss logic_driver_strong
+XSTRONG_1 high strong_1 vdd vss logic_driver_strong
 XDELAY_0 low delay_0 vdd vss logic_delay
 XDELAY_1 high delay_1 vdd vss logic_delay
 XNOR2_00 low low nor2_00 vdd vss logic_nor2
@@ -23,7 +25,7 @@ op
 let half = v(vdd) / 2
 
 * distance of each output from mid-rail in mV, positive toward its right level
-foreach leaf inverter driver delay
+foreach leaf inverter driver strong delay
   let {$leaf}_margin = vector(2)
   let {$leaf}_margin[0] = 1000 * (v({$leaf}_0) - half)
   let {$leaf}_margin[1] = 1000 * (half - v({$leaf}_1))
@@ -36,7 +38,7 @@ let nor2_margin[3] = 1000 * (half - v(nor2_11))
 
 * wrong entries and the weakest level of each leaf
 * ngspice has no sum, so the count is the mean times the length, rounded.
-foreach leaf inverter driver delay nor2
+foreach leaf inverter driver strong delay nor2
   let errors = floor(length({$leaf}_margin) * mean({$leaf}_margin le 0) + 0.5)
   let weakest = vecmin({$leaf}_margin)
   echo {$leaf}_truth_errors = $&errors

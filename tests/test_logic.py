@@ -7,7 +7,7 @@ from dendrite.layout import block as block_layout, drawing_for, logic
 from dendrite.layout.drawing import layer_rects
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["logic_inverter", "logic_driver", "logic_nor2", "logic_delay"]
+LEAVES = ["logic_inverter", "logic_driver", "logic_driver_strong", "logic_nor2", "logic_delay"]
 SOURCE = "tests/logic_case.py"
 
 

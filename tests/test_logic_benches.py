@@ -12,10 +12,12 @@ CASES = ROOT / "tests" / "cases" / "logic_truth"
 LEAVES = {
     "inverter": "logic_inverter",
     "driver": "logic_driver",
+    "strong": "logic_driver_strong",
     "delay": "logic_delay",
     "nor2": "logic_nor2",
 }
-PORTS = {"logic_inverter": "A Y VDD VSS", "logic_driver": "A Y VDD VSS", "logic_delay": "A Y VDD VSS",
+PORTS = {"logic_inverter": "A Y VDD VSS", "logic_driver": "A Y VDD VSS", "logic_driver_strong": "A Y VDD VSS",
+         "logic_delay": "A Y VDD VSS",
          "logic_nor2": "A B Y VDD VSS"}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -71,7 +73,7 @@ def test_a_wrong_nor2_is_counted(tmp_path, case, errors):
     others_right(figures, "nor2")
 
 
-@pytest.mark.parametrize("name", ["inverter", "driver", "delay"])
+@pytest.mark.parametrize("name", ["inverter", "driver", "strong", "delay"])
 def test_a_wrong_single_input_leaf_is_counted_as_its_own(tmp_path, name):
     # stuck high: right for input 0, wrong for input 1
     figures = truth(tmp_path, {name: single_input(tmp_path, name, 1.2, 1.2)})

@@ -207,6 +207,7 @@ The logic of adc3 is built from leaves of one row height, 4.0 um from rail centr
 |---|---|---|---|
 | logic_inverter | A Y VDD VSS | nmos 0.30/0.13, pmos 0.60/0.13 | inverter of the logic |
 | logic_driver | A Y VDD VSS | three fingers of nmos 0.30/0.13 and pmos 0.60/0.13 | inverter for a phase that runs across the converter |
+| logic_driver_strong | A Y VDD VSS | five fingers of nmos 0.50/0.13 and pmos 1.00/0.13 | driver of RESET and RESETB, whose edges set the gates' release step |
 | logic_nor2 | A B Y VDD VSS | nmos 0.30/0.13 on each input in parallel, pmos 0.90/0.13 on each input in series (A's at VDD) | NOR2 |
 | logic_delay | A Y VDD VSS | nmos 0.15/1.00, pmos 0.30/1.00 | delay cell, an inverter whose long channels set its delay |
 
