@@ -46,6 +46,10 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 | `benches/transmission_gate_ron.sp` | largest on-resistance of the sampler over 0 to VDD | at most 186 kΩ at every corner, each also at −40 °C and 125 °C |
 | `benches/inverter_buffer_edges.sp` | 10–90% rise and fall of the buffer into 50 fF | at most 2 ns at ss_hot |
 | `benches/cmim_array_ratio.sp` | coupling of each terminal of both arrays to the top plate, the ratio errors against the unit counts, and the top plate's parasitic to the dummies and substrate | ratio error within ±1% for each array, at every corner |
+| `benches/logic_truth.sp` | for each logic leaf, the entries of its truth table that read wrong at mid-rail (every input at 0 or VDD, one unloaded instance an entry), and its weakest output level as the distance from VDD/2 toward the right value | no wrong entry, and every level at least 430 mV from mid-rail, at every corner |
+| `benches/logic_delay.sp` | 50% rise and fall delays and 10–90% edges of logic_delay, driven by a logic_inverter into the load of FIRST in clock_phases (a logic_driver input and a logic_delay input) | each delay from 100 to 1500 ps at every corner |
+
+Each delay of the clock phases is two delay cells in series, so 100 ps a cell keeps the 200 ps order margin at the fastest corner, and 1500 ps keeps the four cells within about 6 ns at the slowest. In `signoff run signoff/primitives.toml --only spec` at commit 5364d58 the delay cell rose in 530 ps (ff_cold) to 1165 ps (ss_hot) and fell in 258 to 657 ps. `tests/test_logic_benches.py` holds the tt delays at the schematic (728 ps rise, 356 ps fall) to a hand calculation within 35%. It takes C·VDD/2 over the saturation current of the long-channel device, with 13.67 fF of load, and gives 793 and 407 ps. In the block the delay cell is driven by the slow edge of the cell before it, so it is slower there than in this bench. The clock_phases bench measures the block as a whole.
 
 ## Benches and rows of adc3
 
