@@ -24,9 +24,10 @@ XNEURON0 vss vss vss vss reset out_neuron0 vdd vss neuron0
 * The two samplers put 4 um of gate on each of SAMPLE and SAMPLEB. Each has a
 * transmission gate (1.5 um nmos on SAMPLE, 1.5 um pmos on SAMPLEB) and a rail
 * switch of about 1 um (a pmos to VDD on Vin_up, gated by SAMPLE, and an nmos
-* to ground on Vin_down, gated by SAMPLEB). At tt a 1 um/0.13 um nmos takes
-* 2.02 fC and a pmos 1.71 fC over a 1.2 V gate swing with its channel at the
-* rail, so we take 1.7 fF per um: 4 um is 6.8 fF, rounded up to 7 fF.
+* to ground on Vin_down, gated by SAMPLEB). In an ngspice ramp of the gate at
+* tt, a 1 um/0.13 um nmos takes 2.02 fC and a pmos 1.71 fC over a 1.2 V swing
+* with the channel at the rail, so we take 1.7 fF per um: 4 um is 6.8 fF,
+* rounded up to 7 fF.
 CSAMPLE_SAMPLERS sample vss 7f
 CSAMPLEB_SAMPLERS sampleb vss 7f
 
@@ -37,8 +38,9 @@ CSAMPLEB_SAMPLERS sampleb vss 7f
 CLATCH_LATCHES latch vss 11f
 
 * top wiring
-* The converter's top adds about 100 um of Metal3 on each phase and on CLK,
-* which is 15 fF at 0.15 fF per um.
+* The converter's top adds about 100 um of Metal3 on each phase and on CLK.
+* A 0.2 um line with one neighbour 0.4 um away takes about 0.15 fF per um in
+* the kit's Magic extraction rules, so we allow 15 fF.
 CCLK_ROUTE clk vss 15f
 CLATCH_ROUTE latch vss 15f
 CSAMPLE_ROUTE sample vss 15f
