@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from dendrite import load
+
 from test_benches import BenchFailed, built, header, ngspice, run_bench, stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,40 +149,43 @@ def delay_tt(tmp_path_factory) -> dict[str, float]:
     return run_bench("logic_delay", cells, tmp_path_factory.mktemp("delay"))
 
 
-def device_current(folder: Path, device: str, width: float) -> float:
-    """Drain current in uA of one 1 um long device at |Vgs| = |Vds| = 1.2 V, tt."""
+def device_current(folder: Path, device: str, width: float, length: float) -> float:
+    """Drain current in uA of one device at |Vgs| = |Vds| = 1.2 V, tt."""
     if device == "nmos":
-        netlist = f"VD d 0 1.2\nXM d d 0 0 sg13_lv_nmos w={width}u l=1u ng=1\n"
+        netlist = f"VD d 0 1.2\nXM d d 0 0 sg13_lv_nmos w={width}u l={length}u ng=1\n"
     else:
-        netlist = f"VD d 0 -1.2\nXM d d 0 0 sg13_lv_pmos w={width}u l=1u ng=1\n"
+        netlist = f"VD d 0 -1.2\nXM d d 0 0 sg13_lv_pmos w={width}u l={length}u ng=1\n"
     output = ngspice(header([], 1.2) + netlist + ".control\nop\nlet drain = abs(i(vd))\necho drain = $&drain\n.endc\n.end\n",
                      folder)
     return 1e6 * float(dict(FIGURE.findall(output))["drain"])
 
 
-# Hand estimate at tt, 1.2 V: the cell's pmos (0.30/1.00) charges FIRST and its nmos
-# (0.15/1.00) discharges it, each with its saturation current. The gate areas take the kit's
+# Hand estimate at tt, 1.2 V: the cell's pmos (0.30/0.80) charges FIRST and its nmos
+# (0.15/0.80) discharges it, each with its saturation current. The gate areas take the kit's
 # oxide, 2.240 nm for the nmos and 1.970 nm for the pmos, so 15.41 and 17.53 fF/um2:
-#   logic_delay input, 0.15 um2 nmos and 0.30 um2 pmos          7.57 fF
+#   logic_delay input, 0.12 um2 nmos and 0.24 um2 pmos          6.06 fF
 #   logic_driver input, 0.117 um2 nmos and 0.234 um2 pmos       5.90 fF
 #   the cell's own drains, the kit's default diffusion (0.34 um
 #   long) at zero bias, 0.075 fF nmos and 0.129 fF pmos         0.20 fF
-# so C = 13.67 fF. At |Vgs| = |Vds| = 1.2 V the pmos alone gives 10.34 uA and the nmos
-# 20.14 uA, so the rise is C * 0.6 V / 10.34 uA = 793 ps and the fall C * 0.6 V / 20.14 uA
-# = 407 ps. The bench gives 728 ps and 356 ps on the schematic netlists.
-LOAD_FF = 7.57 + 5.90 + 0.20
-PMOS_UA = 10.34
-NMOS_UA = 20.14
+# so C = 12.16 fF. At |Vgs| = |Vds| = 1.2 V the pmos alone gives 12.71 uA and the nmos
+# 24.36 uA, so the rise is C * 0.6 V / 12.71 uA = 574 ps and the fall C * 0.6 V / 24.36 uA
+# = 300 ps. The bench gives 526 ps and 262 ps on the schematic netlists.
+LOAD_FF = 6.06 + 5.90 + 0.20
+PMOS_UA = 12.71
+NMOS_UA = 24.36
+DELAY_CELL = load(ROOT / "cells" / "primitives" / "logic_delay.py")
 
 
 def test_delay_against_hand_calculation(tmp_path, delay_tt):
     assert sorted(delay_tt) == sorted(DELAY_FIGURES)
-    assert device_current(tmp_path / "pmos", "pmos", 0.3) == pytest.approx(PMOS_UA, rel=0.01)
-    assert device_current(tmp_path / "nmos", "nmos", 0.15) == pytest.approx(NMOS_UA, rel=0.01)
+    pmos, nmos = DELAY_CELL.pmos, DELAY_CELL.nmos
+    assert (pmos.w, pmos.l, nmos.w, nmos.l) == (0.30, 0.80, 0.15, 0.80)
+    assert device_current(tmp_path / "pmos", "pmos", pmos.w, pmos.l) == pytest.approx(PMOS_UA, rel=0.01)
+    assert device_current(tmp_path / "nmos", "nmos", nmos.w, nmos.l) == pytest.approx(NMOS_UA, rel=0.01)
 
     rise = LOAD_FF * 0.6 / PMOS_UA * 1000
     fall = LOAD_FF * 0.6 / NMOS_UA * 1000
-    assert (rise, fall) == pytest.approx((793, 407), abs=1)
+    assert (rise, fall) == pytest.approx((574, 300), abs=1)
     assert delay_tt["delay_rise_ps"] == pytest.approx(rise, rel=0.35)
     assert delay_tt["delay_fall_ps"] == pytest.approx(fall, rel=0.35)
 

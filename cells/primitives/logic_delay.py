@@ -4,6 +4,6 @@ from dendrite import LogicGate, Mos
 cell = LogicGate(
     "logic_delay",
     function="inverter",
-    nmos=Mos("sg13_lv_nmos", w=0.15, l=1.00),
-    pmos=Mos("sg13_lv_pmos", w=0.30, l=1.00),
+    nmos=Mos("sg13_lv_nmos", w=0.15, l=0.80),
+    pmos=Mos("sg13_lv_pmos", w=0.30, l=0.80),
 )
