@@ -174,7 +174,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T3
      - The falling edge orders only latch and reset, so returning inputs kick held gates past the rails, or A2 races the latch.
      - Latch closes, then samplers and reference return, then reset.
-     - Part built. The ``neuron_threshold`` bench runs the falling edge in this order on the four extracted floating-gate blocks: the inputs, SAMPLE and the reference return while the gates float, and the resets close 2 ns later. In ``signoff run signoff/adc3.toml`` at commit dcee356 no gate went further than 5.7 mV past its park rail (Neuron.1 at ff_cold, 125 °C), far from forward-biasing a junction. The inputs are ideal sources, so the samplers' own charge kick is not in it. The samplers, the clock phases and the latch are not built: ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``.
+     - Part built. The ``neuron_threshold`` bench runs the falling edge in this order on the four extracted floating-gate blocks: the inputs, SAMPLE and the reference return while the gates float, and the resets close 2 ns later. In ``signoff run signoff/adc3.toml`` at commit dcee356 no gate went further than 5.7 mV past its park rail (Neuron.1 at ff_cold, 125 °C), far from forward-biasing a junction. The inputs are ideal sources, so the samplers' own charge kick is not in it. The clock phases are built as clock_phases, and the ``clock_phases`` bench runs the extracted block on the extracted stages at every corner and at both temperatures of each. In ``signoff run signoff/adc3.toml`` at commit 18ca77b LATCH fell at least 947.6 ps before the samplers returned, and they returned at least 821.6 ps before the resets closed (both at ff_cold, −40 °C), against rows of 200 ps. The samplers and the latch are not built, and the largest excursion of each floating gate with the real samplers and phases comes with them: ``unbuilt:adc3:cell/refresh`` and ``unbuilt:adc3:cell/top``.
    * - T4
      - About 145 transistors and the long-high ramps do not fit CI in 60 minutes on 2 cores.
      - Long-high checks in windows, simulated time counted by a test, the budget redone from the first extracted ramp.

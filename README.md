@@ -31,8 +31,8 @@ The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, reset_switch_n, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring, and the logic leaves logic_inverter, logic_driver, logic_nor2 and logic_delay |
-| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, neuron1, neuron0, clock_phases, and the cells in them that hold a device: inverter_comparator, inverter_buffer, inverter_neuron1, inverter_neuron0, cmim_array_2_1, cmim_array_4_1_1_1, reset_switch_p, reset_switch_n, logic_inverter, logic_driver, logic_delay, logic_nor2 |
+| `signoff/primitives.toml` | inverter_comparator, inverter_half, inverter_neuron1, inverter_neuron0, inverter_buffer, transmission_gate_sampler, reset_switch_p, reset_switch_n, cmim_array_2_1, cmim_array_4_1_1_1, substrate_ring, nwell_ring, and the logic leaves logic_inverter, logic_driver, logic_driver_strong, logic_nor2 and logic_delay |
+| `signoff/adc3.toml` | quarter_inverter, three_quarter_inverter, neuron1, neuron0, clock_phases, and the cells in them that hold a device: inverter_comparator, inverter_buffer, inverter_neuron1, inverter_neuron0, cmim_array_2_1, cmim_array_4_1_1_1, reset_switch_p, reset_switch_n, logic_inverter, logic_driver, logic_driver_strong, logic_delay, logic_nor2 |
 
 signoff's lvs refuses a cell whose schematic holds no device, and a tie ring has none (signoff counts ptap1 and ntap1 as wires). The lvs items of the two rings therefore stand in `signoff/pending` as `tool:` rows, and `signoff/primitives.toml` ends with `SIGNOFF OPEN` until signoff can judge them. The ring-closure check (below) stands in for them, because it also traces the nets of the ring's ports. Inside a block a ring is wiring, so the block's netlist gives it no X line, `signoff/adc3.toml` does not list it, and the block's own lvs matches its loop as part of VSS.
 
@@ -49,7 +49,7 @@ The `*.limits.toml` files and the rows of `signoff/pending` are copies of the lo
 | `benches/logic_truth.sp` | for each logic leaf, the entries of its truth table that read wrong at mid-rail (every input at 0 or VDD, one unloaded instance an entry), and its weakest output level as the distance from VDD/2 toward the right value | no wrong entry, and every level at least 430 mV from mid-rail, at every corner |
 | `benches/logic_delay.sp` | 50% rise and fall delays and 10–90% edges of logic_delay, driven by a logic_inverter into the load of FIRST in clock_phases (a logic_driver input and a logic_delay input) | each delay from 100 to 1500 ps at every corner |
 
-Each delay of the clock phases is two delay cells in series, so 100 ps a cell keeps the 200 ps order margin at the fastest corner, and 1500 ps keeps the four cells within about 6 ns at the slowest. In `signoff run signoff/primitives.toml --only spec` at commit 5364d58 the delay cell rose in 530 ps (ff_cold) to 1165 ps (ss_hot) and fell in 258 to 657 ps. `tests/test_logic_benches.py` holds the tt delays at the schematic (728 ps rise, 356 ps fall) to a hand calculation within 35%. It takes C·VDD/2 over the saturation current of the long-channel device, with 13.67 fF of load, and gives 793 and 407 ps. In the block the delay cell is driven by the slow edge of the cell before it, so it is slower there than in this bench. The clock_phases bench measures the block as a whole.
+Each delay of the clock phases is two delay cells in series, so 100 ps a cell keeps the 200 ps order margin at the fastest corner, and 1500 ps keeps the four cells within about 6 ns at the slowest. In `signoff run signoff/primitives.toml` at commit 18ca77b the delay cell rose in 380 ps (ff_cold) to 839 ps (ss_hot) and fell in 189 to 483 ps, every truth table was right at every corner, and every output sat on its rail. `tests/test_logic_benches.py` holds the tt delays at the schematic (526 ps rise, 262 ps fall) to a hand calculation within 35%. It takes C·VDD/2 over the saturation current of the long-channel device, with 12.16 fF of load, and gives 574 and 300 ps. In the block the delay cell is driven by the slow edge of the cell before it and loaded by the channel's wiring, so it is slower there than in this bench. The clock_phases bench measures the block as a whole.
 
 ## Benches and rows of adc3
 
@@ -85,6 +85,8 @@ A threshold that lies outside 0 to VDD prints nothing, and neither does a distan
 The figures are those of `signoff run signoff/adc3.toml` at commit dcee356. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest, and t6 follows within 0.1 mV. The encoder's bench must cover that range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
 
 Both decks are written by `benches/threshold_deck.py` from their lists of instances, so the bisection is one piece of code, and a test holds the committed decks to its output. After a change, run `python3 benches/threshold_deck.py` and commit the decks with it. stage_threshold keeps its phases, without the falling edge.
+
+`benches/clock_phases.sp` runs the extracted clock_phases on the extracted stages and prints the order margins of both clock edges and the edges of RESETB and RESET. Its rows and timing are given with the block below (clock_phases).
 
 ## Sizing
 
@@ -148,6 +150,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | refresh_switch_open (adc3) | the floating gate's Metal2 in quarter_inverter stops at the reset switch's drain, so the inverter's gate is cut off from the switch and the array | lvs |
 | neuron0_weight_cut (adc3) | cmim_array_4_1_1_1, Neuron.0's array, loses one of its four A units to a dummy, so its input weight is 3:1:1:1. The faults check of `signoff run signoff/adc3.toml` at commit dcee356 measured t1 at −0.975 LSB and t3 and t5 at −0.305 and +0.359 LSB at tt, and t7 above VDD | spec:neuron0_t1_tt |
 | inverter14_pmos_missized (adc3) | the comparator pmos, which the inverters 1/4 and 3/4 share, drawn 0.15/0.50 um in place of 0.82/0.13 um (the ring grows by 0.4 um to hold the longer cell). The hand analysis (`gate_model` at tt on the extracted wiring, run at commit d150fa5) puts t2 1.20 LSB low, and the faults check of `signoff run signoff/adc3.toml` at commit 38dafde measured −1.23 LSB at tt. A wider pmos cannot move t2 past 1 LSB, because its own gate charge loads the floating gate: the model gives +0.70 LSB at 8 um | spec:threshold_t2_tt |
+| phase_delay_bypassed (adc3) | the second delay of clock_phases takes its input from CLKB in place of the end of the first delay, so the two delays run side by side. Every phase keeps its level and the rising edge its order, but on the falling edge the resets close only about the delay of the NOR and the reset drivers after the samplers return. On a patched copy of commit 18ca77b the clock_phases bench read reset_margin from 104.8 ps (ff_cold) to 305.0 ps (ss_hot), against 821.6 ps and more without it | spec:reset_margin |
 
 ## Layout of the repository
 
@@ -211,9 +214,9 @@ The logic of adc3 is built from leaves of one row height, 4.0 um from rail centr
 |---|---|---|---|
 | logic_inverter | A Y VDD VSS | nmos 0.30/0.13, pmos 0.60/0.13 | inverter of the logic |
 | logic_driver | A Y VDD VSS | three fingers of nmos 0.30/0.13 and pmos 0.60/0.13 | inverter for a phase that runs across the converter |
-| logic_driver_strong | A Y VDD VSS | five fingers of nmos 0.50/0.13 and pmos 1.00/0.13 | driver of RESET and RESETB, whose edges set the gates' release step |
+| logic_driver_strong | A Y VDD VSS | six fingers of nmos 0.50/0.13 and pmos 1.00/0.13 | driver of RESET and RESETB, whose edges set the gates' release step |
 | logic_nor2 | A B Y VDD VSS | nmos 0.30/0.13 on each input in parallel, pmos 0.90/0.13 on each input in series (A's at VDD) | NOR2 |
-| logic_delay | A Y VDD VSS | nmos 0.15/1.00, pmos 0.30/1.00 | delay cell, an inverter whose long channels set its delay |
+| logic_delay | A Y VDD VSS | nmos 0.15/0.80, pmos 0.30/0.80 | delay cell, an inverter whose long channels set its delay |
 
 The pins of a leaf are at least 0.64 um apart and 0.32 um from its side edges, so that a block lands a Via1 to Via3 stack on each pin of a row and runs its Metal4 drops past the others. The writer refuses a leaf whose devices leave less than 0.9 um between nmos and pmos in the row, and a NOR2 of more than one finger. In a block the rails of abutted leaves are one pin, which takes a single drop to the channel.
 
@@ -299,6 +302,41 @@ The Neurons are laid out the same way, with the gate parked at ground. neuron1 h
 | VDD, VSS | supply | |
 
 neuron1 is 37.68 × 36.835 um and neuron0 44.93 × 47.285 um, from their LEFs. The extracted netlists of `make extracted` at commit dcee356 give Neuron.1's gate 9.22 fF of wiring and coupling (6.61 fF to VSS, 1.46 fF to VIN_DOWN, 0.65 fF to V12B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET) and Neuron.0's 16.31 fF (11.15 fF to VSS, 2.70 fF to VIN_DOWN, 0.69, 0.64 and 0.63 fF to V14B, V12B and V34B, 0.37 fF to VDD, 0.10 fF to OUT and 0.02 fF to RESET). The couplings to VIN_DOWN and to the regenerated inputs are the arrays' own, about 0.65 fF a unit, so they add to each unit's weight nearly alike.
+
+### clock_phases
+
+clock_phases makes every phase of the converter from CLK, in one row of abutted logic leaves with the channel below it. LATCH is CLK buffered. SAMPLE follows CLK through a first delay, and the reset phases follow the NOR of CLK and a second delay taken after the first, so the resets open with CLK's rising edge and close only after both delays on its falling edge. Each delay is two logic_delay cells in series, which keeps the polarity and averages their slow rise and quick fall. RESET and RESETB are each driven through a logic_driver and a logic_driver_strong, so that their edges stay sharp on the route to the four stages.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | low: refresh and park; high: evaluate |
+| LATCH | output | high while CLK is high, for the output latches |
+| SAMPLE, SAMPLEB | output | the samplers and the inverter 3/4 reference: high (low) in evaluation, after the resets open and until after the latch closes |
+| RESETB | output | the pmos resets of the inverter stages: high while the gates float |
+| RESET | output | the nmos resets of the Neurons: low while the gates float |
+| VDD, VSS | supply | |
+
+The rising edge opens the resets (RESETB up, RESET down) before the samplers connect (SAMPLE up, SAMPLEB down). The falling edge closes the latch (LATCH down) before the samplers and the reference return, and they return before the resets close. `benches/clock_phases.sp` runs the extracted block with CLK from a logic_inverter and every phase on its real load: the extracted quarter_inverter and three_quarter_inverter on RESETB, neuron1 and neuron0 on RESET, and three_quarter_inverter's reference driver on SAMPLE. It adds 7 fF on SAMPLE and on SAMPLEB for the gates of the two samplers that are not drawn yet, 11 fF on LATCH for the three output latches, and 15 fF on CLK and on every phase for the top's route (each figure is derived in the deck). The post script `benches/clock_phases.py` prints the four order margins, the 10–90% edges of RESETB and RESET, and the delay from CLK to every phase.
+
+| Row | Limit | Where | Worst in the run |
+|---|---|---|---|
+| pmos_release_margin: SAMPLE up or SAMPLEB down, whichever is first, after RESETB up | at least 200 ps | every corner, and at −40 °C and 125 °C of each (`_crossed`) | 746.8 ps (ff_cold) |
+| nmos_release_margin: the same, after RESET down | at least 200 ps | as above | 718.8 ps (ff_cold) |
+| latch_margin: SAMPLE down or SAMPLEB up, whichever is first, after LATCH down | at least 200 ps | as above | 947.6 ps (ff_cold) |
+| reset_margin: RESETB down or RESET up, whichever is first, after the later of SAMPLE down and SAMPLEB up | at least 200 ps | as above | 821.6 ps (ff_cold) |
+| resetb_edge, reset_edge: the slower of each phase's rise and fall | at most 100 ps, the edge that the sizing takes for the release step | every corner | 81.8 ps (RESETB) and 79.8 ps (RESET), ss_hot |
+
+Delays from CLK's 50% crossing to each phase's, in ps, in `signoff run signoff/adc3.toml` at commit 18ca77b:
+
+| Corner | RESETB up | RESET down | SAMPLE up | SAMPLEB down | LATCH up | LATCH down | SAMPLE down | SAMPLEB up | RESETB down | RESET up |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 381 | 425 | 1527 | 1677 | 287 | 286 | 1736 | 1905 | 3215 | 3256 |
+| ss_hot | 636 | 707 | 2575 | 2840 | 474 | 476 | 2899 | 3186 | 5445 | 5516 |
+| ff_cold | 238 | 266 | 985 | 1075 | 180 | 181 | 1129 | 1230 | 2052 | 2077 |
+| sf_cold | 503 | 557 | 1655 | 1853 | 371 | 376 | 1888 | 2089 | 3448 | 3503 |
+| fs_hot | 323 | 360 | 1586 | 1707 | 245 | 248 | 1781 | 1934 | 3360 | 3396 |
+
+At tt the samplers connect 1.10 ns after the last reset opens, and the gates are parked again 3.26 ns after CLK falls. The evaluation, from SAMPLE rising to LATCH falling, is therefore 1.24 ns shorter than CLK's high time at tt and 2.10 ns shorter at ss_hot. The latch margin at tt is held by `tests/test_clock_phases.py` to a hand sum of the cells' own delays, each cell simulated alone into its real load, within 10%. clock_phases is 42.05 × 16.28 um (685 um², most of it the channel of 19 tracks), from its LEF.
 
 ## Adding a cell
 
