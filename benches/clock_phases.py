@@ -1,9 +1,10 @@
 """Order margins, reset edges and delays of the clock phases, from clock_phases.sp."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+from stage_threshold import Garbled, read_pairs
 
 DATA = "clock_phases.txt"
 
@@ -14,36 +15,14 @@ EDGES = ["resetb_rise_edge", "resetb_fall_edge", "reset_rise_edge", "reset_fall_
 NAMES = [f"{name}_ps" for name in RISING + FALLING + EDGES]
 
 
-class Garbled(Exception):
-    pass
-
-
 def read(path: Path) -> dict[str, float]:
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    # the deck leaves a name alone when its measure found no crossing
+    for line in path.read_text().splitlines():
         words = line.split()
-
-        # the deck leaves a name alone when its measure found no crossing
         if len(words) == 1 and words[0] in NAMES:
             raise Garbled(f"{words[0]} has no value, so that phase never crosses")
-        if len(words) != 2:
-            raise Garbled(f"line {number} is not a name and a value: {line!r}")
-        name, text = words
-        if name not in NAMES:
-            raise Garbled(f"line {number} has an unknown name {name!r}")
-        if name in values:
-            raise Garbled(f"{name} is given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise Garbled(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise Garbled(f"{name} is {text}")
-        values[name] = value
 
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise Garbled(f"missing {', '.join(missing)}")
+    values = read_pairs(path, NAMES)
     for name in EDGES:
         if values[f"{name}_ps"] <= 0:
             raise Garbled(f"{name}_ps is {values[f'{name}_ps']:g}, not a positive time")

@@ -18,7 +18,8 @@ class Garbled(Exception):
     pass
 
 
-def read(path: Path, names: list[str], codes: list[str]) -> dict[str, float]:
+def read_pairs(path: Path, names: list[str]) -> dict[str, float]:
+    """Every name once with a finite number, one pair a line, and nothing else."""
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -40,6 +41,11 @@ def read(path: Path, names: list[str], codes: list[str]) -> dict[str, float]:
     missing = [name for name in names if name not in values]
     if missing:
         raise Garbled(f"missing {', '.join(missing)}")
+    return values
+
+
+def read(path: Path, names: list[str], codes: list[str]) -> dict[str, float]:
+    values = read_pairs(path, names)
     for name in codes:
         if values[name] != int(values[name]):
             raise Garbled(f"{name} is not a whole code: {values[name]}")

@@ -1,14 +1,13 @@
 """clock_phases bench and its post script: hand-written data files, and one margin at tt against the cells alone."""
 
-import os
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from threshold_bench import post as run_post
 
 from dendrite import analysis
 from dendrite.analysis import TT
@@ -37,15 +36,7 @@ HAND_TOLERANCE = 0.10
 
 
 def post(folder: Path | None) -> tuple[int, dict[str, float], str]:
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for name, value in FIGURE.findall(done.stdout):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
+    return run_post(POST, folder)
 
 
 def post_on(case: str, folder: Path) -> tuple[int, dict[str, float], str]:

@@ -1,13 +1,13 @@
 """The sizing report's VM shifts at the skewed corners against a hand-written DC sweep."""
 
 import dataclasses
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from test_benches import BenchFailed, ngspice as run_deck
 
 from dendrite import load
 from dendrite.analysis import report
@@ -15,8 +15,6 @@ from dendrite.analysis import report
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "skew"
 PRIMITIVES = ROOT / "cells" / "primitives"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 SECTION = "Skewed corners and channel length"
 TITLE = "Comparator VM at tt, 1.2 V, 27 °C, and its shift at the skewed processes (mV)"
@@ -95,24 +93,10 @@ def sizes(text: str) -> tuple[float, float]:
 # the hand sweep
 
 def ngspice(deck: Path, folder: Path) -> str:
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-    if not SPICEINIT.is_file():
-        pytest.fail(f"no ngspice init file at {SPICEINIT}, check PDK_ROOT")
-
-    # the kit's init file finds the model library and loads the OSDI models
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run([program, "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
-
-    # ngspice exits 0 after a failed measure, so its messages are read as well
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise SkewFailed("\n".join(errors) or output[-2000:])
-    return output
+    try:
+        return run_deck(deck.read_text(), folder)
+    except BenchFailed as error:
+        raise SkewFailed(str(error)) from None
 
 
 def measures(output: str, names: list[str]) -> dict[str, float]:
