@@ -14,6 +14,7 @@ VD4 d4 0 0
 XARRAY4 top4 a4 b4 c4 d4 0 cmim_array_4_1_1_1
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 

@@ -13,6 +13,7 @@ XBUFFER a y vdd vss inverter_buffer
 CLOAD y vss 50f
 
 .control
+set num_threads=1
 tran 1p 12n 0 2p
 let low = 0.1 * v(vdd)[0]
 let high = 0.9 * v(vdd)[0]

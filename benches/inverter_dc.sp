@@ -26,6 +26,7 @@ XNEURON0 a y_neuron0 vdd vss inverter_neuron0
 XBUFFER a y_buffer vdd vss inverter_buffer
 
 .control
+set num_threads=1
 dc VUNIT 0 1 0.00025
 let supply_mv = 1000 * v(vdd)[0]
 let last = length(v(a)) - 1

@@ -18,6 +18,7 @@ XSECOND_A y second_half vdd vss logic_delay
 XSECOND_B second_half second vdd vss logic_delay
 
 .control
+set num_threads=1
 tran 1p 21n 0 5p
 let half = 0.5 * v(vdd)[0]
 let low = 0.1 * v(vdd)[0]

@@ -21,6 +21,7 @@ XNOR2_10 high low nor2_10 vdd vss logic_nor2
 XNOR2_11 high high nor2_11 vdd vss logic_nor2
 
 .control
+set num_threads=1
 op
 let half = v(vdd) / 2
 

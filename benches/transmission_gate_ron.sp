@@ -15,6 +15,7 @@ VMINUS mid b 5m
 XSAMPLER a b vdd vss vdd vss transmission_gate_sampler
 
 .control
+set num_threads=1
 dc VUNIT 0 1 0.001
 let supply_mv = 1000 * v(vdd)[0]
 
