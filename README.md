@@ -23,7 +23,7 @@ A fresh machine needs two commands, run from the top of the repository:
 
 signoff's rebuilt check compares the committed views with the ones just built. `signoff extract` refuses a layout that does not match its schematic, so the extracted netlists have a target of their own. The plain `make`, which every planted fault rebuilds with, stays free of it, because an lvs fault would otherwise stop its own build, and signoff counts a crash as no catch.
 
-The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command.
+The machine must have Magic, ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. `.ci/run` stops with a message before it builds anything when `PDK_ROOT` is not set, since the kit's place is the machine's.
 
 ## Sign-off
 
