@@ -24,10 +24,10 @@ XNEURON0 vss vss vss vss reset out_neuron0 vdd vss neuron0
 * The two samplers put 4 um of gate on each of SAMPLE and SAMPLEB. Each has a
 * transmission gate (1.5 um nmos on SAMPLE, 1.5 um pmos on SAMPLEB) and a rail
 * switch of about 1 um (a pmos to VDD on Vin_up, gated by SAMPLE, and an nmos
-* to ground on Vin_down, gated by SAMPLEB). In an ngspice ramp of the gate at
-* tt, a 1 um/0.13 um nmos takes 2.02 fC and a pmos 1.71 fC over a 1.2 V swing
-* with the channel at the rail, so we take 1.7 fF per um: 4 um is 6.8 fF,
-* rounded up to 7 fF.
+* to ground on Vin_down, gated by SAMPLEB). A 1.2 V ramp of the gate at tt puts
+* 2.02 fC on a 1 um/0.13 um nmos and 1.71 fC on a pmos with the channel at the
+* rail (tests/test_clock_phases.py runs it), 1.68 and 1.43 fF, so we take
+* 1.7 fF per um: 4 um is 6.8 fF, rounded up to 7 fF.
 CSAMPLE_SAMPLERS sample vss 7f
 CSAMPLEB_SAMPLERS sampleb vss 7f
 

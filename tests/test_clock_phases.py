@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from test_benches import ngspice
 from threshold_bench import post as run_post
 
 from dendrite import analysis
@@ -218,6 +219,35 @@ def deck_capacitance(name: str) -> float:
     match = re.search(rf"^{name} \S+ \S+ (\d+(?:\.\d+)?)f\s*$", DECK.read_text(), re.M)
     assert match, f"no {name} in {DECK.name}"
     return float(match[1])
+
+
+# gate charge of 1 um devices, for the samplers' and latches' allowances
+
+def gate_charge_fc(folder: Path, kind: str) -> float:
+    """Charge in fC that a 1.2 V ramp of the gate puts on a 1 um/0.13 um device with its channel at the rail."""
+    rail, swing = ("0", "1.2") if kind == "nmos" else ("1.2", "0")
+    text = "\n".join([
+        "* gate charge", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+        f"VB b 0 {rail}", f"VG g 0 PWL(0 {rail} 1n {rail} 2n {swing})",
+        f"XM b g b b sg13_lv_{kind} w=1u l=0.13u ng=1",
+        ".control", "tran 1p 3n", "let charge = integ(-i(vg))",
+        "let total = abs(charge[length(charge) - 1]) * 1e15", "echo charge_fc = $&total", ".endc", ".end", ""])
+    output = ngspice(text, folder)
+    found = re.findall(r"^charge_fc = (\S+)\s*$", output, re.M)
+    assert len(found) == 1, output[-2000:]
+    return float(found[0])
+
+
+def test_allowances_cover_the_gates(tmp_path):
+    nmos = gate_charge_fc(tmp_path / "nmos", "nmos")
+    pmos = gate_charge_fc(tmp_path / "pmos", "pmos")
+    assert (nmos, pmos) == pytest.approx((2.02, 1.71), rel=0.01)
+
+    # a gate's charge over the 1.2 V swing, as the lumped capacitor of the deck that takes the same charge
+    nmos_ff, pmos_ff = nmos / 1.2, pmos / 1.2
+    assert deck_capacitance("CSAMPLE_SAMPLERS") >= 3 * nmos_ff + 1 * pmos_ff
+    assert deck_capacitance("CSAMPLEB_SAMPLERS") >= 3 * pmos_ff + 1 * nmos_ff
+    assert deck_capacitance("CLATCH_LATCHES") >= 3 * 2 * nmos_ff
 
 
 def stage(folder: Path, cells: str, input_edge_ps: float, rising: bool) -> tuple[float, float]:
