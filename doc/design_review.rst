@@ -166,7 +166,7 @@ The third review read the plan after the block cells, the channel router and the
    * - T1
      - The raw Neuron.1 output is read by two encoder gates at thresholds about 43 mV apart, which leaves a band of code 0 or 3 at t2.
      - Each Neuron output gets its own four-inverter chain.
-     - Part built. Neuron.1 and Neuron.0 are laid out as neuron1 and neuron0, and the ``neuron_threshold`` bench holds Neuron.1 beside the inverters 1/4 and 3/4 and prints the distance between the two owners of t2 and of t6 at every corner, which the encoder's bench must cover. In ``signoff run signoff/adc3.toml`` at commit dcee356 it ran from −63.4 mV (ff_cold at 125 °C, Neuron.1 first) to +13.4 mV (sf_cold), and −9.7 mV at tt. The four-inverter chains and the encoder are not built: ``unbuilt:adc3:cell/encoder``.
+     - Part built. Neuron.1 and Neuron.0 are laid out as neuron1 and neuron0, and the ``neuron_threshold`` bench holds Neuron.1 beside the inverters 1/4 and 3/4 and prints the distance between the two owners of t2 and of t6 at every corner, which the encoder's bench must cover. In ``signoff run signoff/adc3.toml`` at commit dcee356 it ran from −63.4 mV (ff_cold at 125 °C, Neuron.1 first) to +13.4 mV (sf_cold) over the five corners and their crossed temperatures; it is wider at the other crossings and with mismatch. At tt it was −9.7 mV. The four-inverter chains and the encoder are not built: ``unbuilt:adc3:cell/encoder``.
    * - T2
      - A substrate ring closed on Metal1 and tied to VSS cuts the stage inside it off from VDD.
      - The ring leaf carries VDD across its loop on Metal2.

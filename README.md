@@ -82,7 +82,7 @@ A threshold that lies outside 0 to VDD prints nothing, and neither does a distan
 | neuron1_t2, neuron1_t6, neuron0_t1 to neuron0_t7 | within ±0.75 LSB | every corner | −0.613 LSB (Neuron.0, t7, fs_hot) |
 | neuron1_t2_crossed and so on | within ±0.75 LSB | every corner at −40 °C and at 125 °C | −0.613 LSB (Neuron.0, t7, fs_hot at 125 °C) |
 
-The figures are those of `signoff run signoff/adc3.toml` at commit dcee356. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest, and t6 follows within 0.1 mV. The encoder's bench must cover that range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
+The figures are those of `signoff run signoff/adc3.toml` at commit dcee356. Every Neuron threshold sits within 4 mV of its ideal place at tt, and all move together over the corners, up at sf_cold (at most +0.517 LSB) and down at fs_hot. The distance between Neuron.1 and the inverter 1/4 at t2 is −9.7 mV at tt (Neuron.1 decides first), +13.4 mV at sf_cold and −63.4 mV at ff_cold run at 125 °C, the widest of these corners, and t6 follows within 0.1 mV. At other crossings that the specification's ranges allow (a skewed corner at the other supply end, the capacitor corner against the transistors) and with mismatch, the two circuits move further apart, so the encoder's bench must cover those crossings and the mismatch samples, not only this range. The largest excursion of a gate past its park rail after the falling edge is 5.7 mV (Neuron.1 at ff_cold, 125 °C), with ideal inputs and no sampler.
 
 Both decks are written by `benches/threshold_deck.py` from their lists of instances, so the bisection is one piece of code, and a test holds the committed decks to its output. After a change, run `python3 benches/threshold_deck.py` and commit the decks with it. stage_threshold keeps its phases, without the falling edge.
 
